@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile    Builds, benches and sign-off of the UWB receive LNA
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/lna.toml
+CORNER  ?= tt
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: check test signoff lna bench ladder trim-range clean
+
+# ----------------------------------------------------------------------------
+# Continuous integration
+# ----------------------------------------------------------------------------
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Design work
+# ----------------------------------------------------------------------------
+
+# whole LNA in transient at the typical corner
+lna:
+	signoff sim $(CONFIG) function --corner tt
+
+# one bench at one corner: make bench BENCH=gain CORNER=ss_hot
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# ----------------------------------------------------------------------------
+
+ladder:
+	mkdir -p build/ladder
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/ladder/
+	cd build/ladder && ngspice -b $(CURDIR)/benches/ladder_tolerance.sp | tee ladder_tolerance.log
+
+trim-range:
+	$(PYTHON) -m goslna.trim_range build/trim_range | tee build/trim_range.log
+
+clean:
+	rm -rf build

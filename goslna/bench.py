@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# bench.py    Command benches: trim search, then the bench deck
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+
+import numpy as np
+
+from . import spice, tone, trim
+
+# Code that the typical corner picks without mismatch (trim bench, tt seedless)
+NOMINAL_CODE = 5
+
+EDGE_NS = 1.05
+FINAL_WINDOW_NS = (20.0, 30.0)
+KICK_AT_NS = 5.0
+PULSE_DELAY_NS = 6.0
+PERIOD_NS = (5.0, 1005.0)
+
+
+def tone_params():
+    return {"vs": trim.TONE_EMF, "ftone": trim.FREQUENCY}
+
+
+# ----------------------------------------------------------------------------
+# Small-signal benches
+# ----------------------------------------------------------------------------
+
+def deck_figures(corner, name, code, expected, extra=None):
+    params = {"code": code}
+    params.update(extra or {})
+    text = spice.run_batch(spice.compose(corner, name, params), corner.folder, name)
+    return spice.parse_figures(text, expected)
+
+
+def gain(corner, result):
+    return deck_figures(corner, "gain", result.code,
+                        ["gain_min_db", "gain_max_db", "gain_7g9_db"])
+
+
+def match(corner, result):
+    return deck_figures(corner, "match", result.code, ["s11_max_db", "s11_7g9_db"])
+
+
+def noise(corner, result):
+    return deck_figures(corner, "noise", result.code, ["nf_max_db", "nf_7g9_db"])
+
+
+def trim_row(corner, result):
+    figures = {"offset_db": result.offset_db,
+               "untrimmed_db": result.probes[NOMINAL_CODE]}
+    if not corner.seeded:
+        names = [f"code_gain_{code}" for code in trim.CODES]
+        sweep = deck_figures(corner, "trim", NOMINAL_CODE, names)
+        gains = [sweep[name] for name in names]
+        figures["step_max_db"] = max_step(gains)
+        figures["range_db"] = gains[-1] - gains[0]
+    return figures
+
+
+def max_step(gains):
+    if len(gains) < 2:
+        raise ValueError("need two or more codes")
+    return max(abs(after - before) for before, after in zip(gains, gains[1:]))
+
+
+# ----------------------------------------------------------------------------
+# Transient benches
+# ----------------------------------------------------------------------------
+
+def settle(corner, result):
+    deck_figures(corner, "settle", result.code, [], tone_params())
+    time, wave = tone.read_columns(corner.folder / "settle_wave.txt",
+                                   ["vctl", "vout", "g1cm", "g2cm"])
+    settle_s, final = tone.settle_time(time, wave["vctl"], wave["vout"], trim.FREQUENCY,
+                                       corner.vdd, tuple(t * 1e-9 for t in FINAL_WINDOW_NS))
+    edge = tone.rising_edge(time, wave["vctl"], corner.vdd / 2)
+    figures = {"settle_ns": settle_s * 1e9, "final_gain_db": 20 * math.log10(final / (trim.TONE_EMF / 2))}
+    for label, name in (("g1", "g1cm"), ("g2", "g2cm")):
+        figures[f"{label}_kick_mv"] = 1e3 * excursion(time, wave[name], edge + KICK_AT_NS * 1e-9,
+                                                      FINAL_WINDOW_NS)
+    return figures
+
+
+def excursion(time, values, at, final_window_ns):
+    begin, end = (t * 1e-9 for t in final_window_ns)
+    final = np.mean(values[(time >= begin) & (time <= end)])
+    return float(np.interp(at, time, values) - final)
+
+
+def function(corner, result):
+    params = tone_params()
+    params["tpulse"] = f"{(EDGE_NS + PULSE_DELAY_NS):.4g}n"
+    deck_figures(corner, "function", result.code, [], params)
+    time, wave = tone.read_columns(corner.folder / "function_wave.txt", ["vctl", "vout"])
+    edge = tone.rising_edge(time, wave["vctl"], corner.vdd / 2)
+    shape = tone.envelope(time, wave["vout"], trim.FREQUENCY)
+    window = (time >= edge + 4e-9) & (time <= edge + 9e-9) & np.isfinite(shape)
+    if not np.any(window):
+        raise tone.WaveformError("no envelope points around the pulse")
+    peak = float(np.max(shape[window]))
+    return {"gain_db": 20 * math.log10(peak / (trim.TONE_EMF / 2))}
+
+
+def power(corner, result):
+    deck_figures(corner, "power", result.code, [])
+    time, wave = tone.read_columns(corner.folder / "power_wave.txt", ["isup", "vctl"])
+    return supply_figures(time, wave["isup"], corner.vdd)
+
+
+def window_mean(time, values, begin, end):
+    """Mean of a piecewise-linear waveform over [begin, end], on its own time points."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(values)):
+        raise tone.WaveformError("waveform time does not increase or holds a non-number")
+    if not (time[0] <= begin < end <= time[-1]):
+        raise tone.WaveformError("averaging window outside the waveform")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    samples = np.interp(points, time, values)
+    area = np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2
+    return float(area / (end - begin))
+
+
+def supply_figures(time, current, vdd):
+    begin, end = (t * 1e-9 for t in PERIOD_NS)
+    average = window_mean(time, current, begin, end)
+    on = window_mean(time, current, 30e-9, 39e-9)
+    off = window_mean(time, current, 500e-9, 1000e-9)
+    return {"average_uw": 1e6 * vdd * average,
+            "on_ma": 1e3 * on,
+            "off_ua": 1e6 * off}
+
+
+BENCHES = {
+    "gain": gain,
+    "match": match,
+    "noise": noise,
+    "trim": trim_row,
+    "settle": settle,
+    "function": function,
+    "power": power,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: python3 -m goslna.bench " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    try:
+        corner = spice.Corner()
+        result = trim.search(corner, extra_codes=[NOMINAL_CODE])
+        print(result.message())
+        figures = {"picked_code": result.code}
+        figures.update(BENCHES[argv[1]](corner, result))
+    except (spice.SpiceError, tone.WaveformError, trim.TrimError, ValueError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,136 @@
+# ----------------------------------------------------------------------------
+# trim.py    Trim code search by a 7.9 GHz tone
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+from . import spice, tone
+
+TARGET_DB = 28.5
+FREQUENCY = 7.9e9
+CODES = range(16)
+TONE_EMF = 400e-6
+
+# Search transient: started from the on-state operating point, the tone
+# switches on at t = 0 and the ladder and tanks settle within about 1 ns.
+STEP = 2.5e-12
+WINDOW_START = 1.5e-9
+WINDOW_PERIODS = 10
+
+
+class TrimError(RuntimeError):
+    """A search that cannot give a code."""
+
+
+@dataclass
+class TrimResult:
+    code: int
+    gain_db: float
+    target_db: float
+    pinned: str = ""
+    probes: dict = field(default_factory=dict)
+
+    @property
+    def offset_db(self):
+        return self.gain_db - self.target_db
+
+    def message(self):
+        if self.pinned == "high":
+            return (f"trim pinned at code 15: gain {self.gain_db:.2f} dB is "
+                    f"{-self.offset_db:.2f} dB below the {self.target_db} dB target")
+        if self.pinned == "low":
+            return (f"trim pinned at code 0: gain {self.gain_db:.2f} dB is "
+                    f"{self.offset_db:.2f} dB above the {self.target_db} dB target")
+        return f"trim code {self.code}: gain {self.gain_db:.2f} dB, offset {self.offset_db:+.2f} dB"
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def pick_code(measure, target=TARGET_DB):
+    """The code whose gain lies closest to target, gain rising with code.
+
+    measure(code) returns the gain in dB. The ends are probed first, so a
+    target outside the range pins the code and says so, then the rest is
+    bisected.
+    """
+    if not math.isfinite(target):
+        raise TrimError(f"target {target} is not a number")
+    probes = {}
+
+    def probe(code):
+        if code not in probes:
+            gain = measure(code)
+            if not isinstance(gain, (int, float)) or not math.isfinite(gain):
+                raise TrimError(f"gain at code {code} is not a number: {gain!r}")
+            probes[code] = float(gain)
+        return probes[code]
+
+    low, high = CODES[0], CODES[-1]
+    if not probe(high) > probe(low):
+        raise TrimError(f"gain does not rise with code: {probes[low]:.2f} dB at code {low}, "
+                        f"{probes[high]:.2f} dB at code {high}")
+    if target <= probes[low]:
+        return TrimResult(low, probes[low], target, "low", probes)
+    if target >= probes[high]:
+        return TrimResult(high, probes[high], target, "high", probes)
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        gain = probe(middle)
+        if not probes[low] <= gain <= probes[high]:
+            raise TrimError(f"gain is not monotonic in code: {gain:.2f} dB at code {middle} "
+                            f"outside {probes[low]:.2f} to {probes[high]:.2f} dB")
+        if gain < target:
+            low = middle
+        else:
+            high = middle
+
+    if target - probes[low] <= probes[high] - target:
+        code = low
+    else:
+        code = high
+    return TrimResult(code, probes[code], target, "", probes)
+
+
+def trim_levels(code, vdd):
+    if code not in CODES:
+        raise TrimError(f"code {code} outside 0 to 15")
+    return {f"vtrim{bit}": vdd * ((code >> bit) & 1) for bit in range(4)}
+
+
+# ----------------------------------------------------------------------------
+# Tone gain in one ngspice session
+# ----------------------------------------------------------------------------
+
+def search(corner, target=TARGET_DB, extra_codes=()):
+    stop = WINDOW_START + WINDOW_PERIODS / FREQUENCY
+    deck = spice.compose(corner, "trim_search",
+                         {"code": 0, "vs": TONE_EMF, "ftone": FREQUENCY})
+    probe_file = corner.folder / "trim_probe.txt"
+
+    with spice.Session(deck, corner.folder, "trim_search") as session:
+        def measure(code):
+            alters = [f"alter {source} dc={level:.6g}"
+                      for source, level in trim_levels(code, corner.vdd).items()]
+            if probe_file.exists():
+                probe_file.unlink()
+            session.command(*alters,
+                            f"tran {STEP:.4g} {stop:.6g} {WINDOW_START - 2 * STEP:.6g} {STEP:.4g}",
+                            f"linearize v(outp) v(outn)",
+                            f"wrdata {probe_file.name} v(outp)-v(outn)",
+                            "destroy all")
+            time, columns = tone.read_columns(probe_file, ["vout"])
+            amplitude = tone.tone_amplitude(time, columns["vout"], FREQUENCY,
+                                            WINDOW_START, WINDOW_PERIODS)
+            if amplitude <= 0:
+                raise TrimError(f"no tone at the output at code {code}")
+            return 20 * math.log10(amplitude / (TONE_EMF / 2))
+
+        result = pick_code(measure, target)
+        for code in extra_codes:
+            if code not in result.probes:
+                result.probes[code] = measure(code)
+        return result

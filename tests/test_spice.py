@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# test_spice.py    Reading ngspice output
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from goslna import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_figures_are_read():
+    text = (CASES / "ngspice_figures.log").read_text()
+    figures = spice.parse_figures(text, ["gain_min_db", "gain_7g9_db"])
+    assert figures == {"gain_min_db": pytest.approx(26.123456), "gain_7g9_db": 28.75}
+
+
+def test_missing_figure_fails():
+    text = (CASES / "ngspice_figures.log").read_text()
+    with pytest.raises(spice.SpiceError, match="nf_max_db"):
+        spice.parse_figures(text, ["gain_min_db", "nf_max_db"])
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", "inf", "1.2.3"])
+def test_garbled_value_fails(value):
+    with pytest.raises(spice.SpiceError):
+        spice.parse_figures(f"gain_min_db = {value}\n", ["gain_min_db"])
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(spice.SpiceError, match="twice"):
+        spice.parse_figures("s11_max_db = -9\ns11_max_db = -7\n", ["s11_max_db"])
+
+
+def test_aborted_run_fails():
+    with pytest.raises(spice.SpiceError, match="(?i)timestep too small|singular"):
+        spice.check_output((CASES / "ngspice_timestep.log").read_text())
+
+
+def test_error_line_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.check_output("Error: unknown subckt: xdut lna\n")
+
+
+def test_command_bench_needs_its_environment():
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_HEADER"):
+        spice.Corner({})
+
+
+def test_bench_deck_missing_fails():
+    with pytest.raises(spice.SpiceError, match="missing bench deck"):
+        spice.bench_body("no_such_bench", {})
+
+
+def test_bench_includes_become_absolute():
+    _, body = spice.bench_body("gain", {"code": 5})
+    assert body[0] == ".param code=5"
+    includes = [line for line in body if line.lower().startswith(".include")]
+    assert includes and all(str(spice.BENCHES) in line for line in includes)
