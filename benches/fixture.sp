@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
 * fixture.sp    Package, source, drives and detector load around the LNA
 * ----------------------------------------------------------------------------
-* Each bench sets .param code and drives sp (source EMF, p side) and
-* vctrl_s (control before its 100 ohm). The n side EMF is the negative of
-* the p side, so the differential EMF is 2·v(sp).
+* Each bench sets .param code, nsign and rref, and drives sp (source EMF of
+* the p side, from sref) and vctrl_s (control before its 100 ohm). The n
+* side EMF is nsign times the p side, so with nsign = -1 the differential
+* EMF is 2·v(sp,sref). rref ties the source to board ground, 1 mohm for a
+* grounded source and 1 Gohm for one whose common mode is left open.
 
 * package
 Vboard  vdd_board 0         {vdd}
@@ -12,8 +14,9 @@ Rpkg    vdd_pkg   vddi      1
 Cdec    vddi      vssi      350p
 Lgnd    vssi      0         1n
 
-* 100 ohm differential source, board ground
-Esn     sn   0    sp 0   -1
+* 100 ohm differential source
+Rref    sref 0    {rref}  noisy=0
+Esn     sn   sref sp sref {nsign}
 Rsp     sp   rfp  50     noisy=0
 Rsn     sn   rfn  50     noisy=0
 

@@ -3,7 +3,7 @@ UWB LNA whole-circuit pulse gain after turn-on
 
 * Gaussian 7.9 GHz pulse, 400 uV EMF peak, sigma 0.4 ns (2 ns long),
 * centred 6 ns after the Vctrl edge so that it starts 5 ns after it
-Bsp     sp       0     v = {vs/2}*exp(-0.5*((time-{tpulse})/0.4n)^2)*sin(2*pi*{ftone}*(time-{tpulse}))
+Bsp     sp       sref     v = {vs/2}*exp(-0.5*((time-{tpulse})/0.4n)^2)*sin(2*pi*{ftone}*(time-{tpulse}))
 Vctrl   vctrl_s  vssi  pwl(0 0 1n 0 1.1n {vdd})
 
 .save v(vctrl) v(vssi) v(outp) v(outn)

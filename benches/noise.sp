@@ -1,7 +1,7 @@
 UWB LNA noise figure across the band
 .include fixture.sp
 
-Vsp     sp       0     dc 0 ac 1
+Vsp     sp       sref     dc 0 ac 1
 Vctrl   vctrl_s  vssi  {vdd}
 
 .control

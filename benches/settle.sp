@@ -2,7 +2,7 @@ UWB LNA turn-on settling with a 7.9 GHz tone
 .include fixture.sp
 
 * 400 uV EMF tone throughout, Vctrl rises at 1 ns in 100 ps
-Vsp     sp       0     dc 0 sin(0 {vs/2} {ftone})
+Vsp     sp       sref     dc 0 sin(0 {vs/2} {ftone})
 Vctrl   vctrl_s  vssi  pwl(0 0 1n 0 1.1n {vdd})
 
 .save v(vctrl) v(vssi) v(outp) v(outn) v(xdut.g1p) v(xdut.g1n) v(xdut.g2p) v(xdut.g2n)

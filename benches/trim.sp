@@ -1,7 +1,7 @@
 UWB LNA gain at 7.9 GHz against trim code
 .include fixture.sp
 
-Vsp     sp       0     dc 0 ac 0.5
+Vsp     sp       sref     dc 0 ac 0.5
 Vctrl   vctrl_s  vssi  {vdd}
 .csparam vhigh={vdd}
 

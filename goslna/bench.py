@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import spice, tone, trim
+from . import spice, tone, trim, twoport
 
 # Code that the typical corner picks without mismatch (trim bench, tt seedless)
 NOMINAL_CODE = 5
@@ -27,10 +27,10 @@ def tone_params():
 # Small-signal benches
 # ----------------------------------------------------------------------------
 
-def deck_figures(corner, name, code, expected, extra=None):
-    params = {"code": code}
+def deck_figures(corner, name, code, expected, extra=None, stem=None):
+    params = dict(trim.SOURCE_GROUNDED, code=code)
     params.update(extra or {})
-    text = spice.run_batch(spice.compose(corner, name, params), corner.folder, name)
+    text = spice.run_batch(spice.compose(corner, name, params), corner.folder, stem or name)
     return spice.parse_figures(text, expected)
 
 
@@ -69,8 +69,10 @@ def max_step(gains):
 # Transient benches
 # ----------------------------------------------------------------------------
 
-def settle(corner, result):
-    deck_figures(corner, "settle", result.code, [], tone_params())
+def settle(corner, result, source=None):
+    params = tone_params()
+    params.update(source or {})
+    deck_figures(corner, "settle", result.code, [], params)
     time, wave = tone.read_columns(corner.folder / "settle_wave.txt",
                                    ["vctl", "vout", "g1cm", "g2cm"])
     settle_s, final = tone.settle_time(time, wave["vctl"], wave["vout"], trim.FREQUENCY,
@@ -87,6 +89,50 @@ def excursion(time, values, at, final_window_ns):
     begin, end = (t * 1e-9 for t in final_window_ns)
     final = np.mean(values[(time >= begin) & (time <= end)])
     return float(np.interp(at, time, values) - final)
+
+
+def settle_open(corner, result):
+    """Turn-on with the source's common mode left open (1 Gohm to board ground)."""
+    figures = settle(corner, result, {"rref": 1e9})
+    return {name: figures[name] for name in ("settle_ns", "final_gain_db")}
+
+
+CHIP_RETURN = {"rchip": 1e-3, "rboard": 1e9}
+BOARD_RETURN = {"rchip": 1e9, "rboard": 1e-3}
+STABILITY_CASES = (("dm", -1, 100.0, CHIP_RETURN),
+                   ("cm", 1, 25.0, CHIP_RETURN),
+                   ("cm_board", 1, 25.0, BOARD_RETURN))
+
+
+def stability(corner, result):
+    figures = {}
+    for mode, sign, impedance, ground in STABILITY_CASES:
+        deck_figures(corner, "stability", result.code, [], dict(ground, nsign=sign),
+                     f"stability_{mode}")
+        runs = []
+        for name in ("stability_in.txt", "stability_out.txt"):
+            frequency, v = twoport.read_ac(corner.folder / name, PORT_NODES)
+            runs.append(port_quantities(v, sign))
+            (corner.folder / name).rename(corner.folder / f"{mode}_{name}")
+        s = twoport.scattering(runs[0], runs[1], (impedance, impedance))
+        lowest, where = twoport.worst_mu(frequency, s)
+        figures[f"mu_{mode}_min"] = lowest
+        figures[f"mu_{mode}_ghz"] = where / 1e9
+    return figures
+
+
+PORT_NODES = ["rfp", "rfn", "sp", "sn", "outp", "outn", "op", "on"]
+
+
+def port_quantities(v, sign):
+    """Port voltage and current into the LNA, differential (sign -1) or common mode (+1)."""
+    into = {"rfp": (v["sp"] - v["rfp"]) / 50, "rfn": (v["sn"] - v["rfn"]) / 50,
+            "outp": (v["op"] - v["outp"]) / 50, "outn": (v["on"] - v["outn"]) / 50}
+    if sign < 0:
+        return (v["rfp"] - v["rfn"], (into["rfp"] - into["rfn"]) / 2,
+                v["outp"] - v["outn"], (into["outp"] - into["outn"]) / 2)
+    return ((v["rfp"] + v["rfn"]) / 2, into["rfp"] + into["rfn"],
+            (v["outp"] + v["outn"]) / 2, into["outp"] + into["outn"])
 
 
 def function(corner, result):
@@ -134,6 +180,42 @@ def supply_figures(time, current, vdd):
             "off_ua": 1e6 * off}
 
 
+# Finger ratios of the RF devices to their replicas
+STAGE1_RATIO = 26
+STAGE2_RATIO = 20
+
+
+def trim_range(corner, result):
+    """Exponent k of gain against bias current, and the replica-to-stage ratios."""
+    quantities = ("gain", "replica1", "stage1", "replica2", "stage2")
+    names = [f"code_{quantity}_{code}" for quantity in quantities for code in trim.CODES]
+    sweep = deck_figures(corner, "trim_range", NOMINAL_CODE, names)
+    series = {quantity: np.array([sweep[f"code_{quantity}_{code}"] for code in trim.CODES])
+              for quantity in quantities}
+    exponents = exponent_steps(series["gain"], series["replica1"])
+    nominal = NOMINAL_CODE
+    return {"k_min": float(np.min(exponents)), "k_max": float(np.max(exponents)),
+            "range_db": float(series["gain"][-1] - series["gain"][0]),
+            "step_max_db": max_step(list(series["gain"])),
+            "untrimmed_db": float(series["gain"][nominal]),
+            "replica1_ua": 1e6 * float(series["replica1"][nominal]),
+            "replica2_ua": 1e6 * float(series["replica2"][nominal]),
+            "ratio1": float(series["stage1"][nominal] / series["replica1"][nominal] / STAGE1_RATIO),
+            "ratio2": float(series["stage2"][nominal] / series["replica2"][nominal] / STAGE2_RATIO)}
+
+
+def exponent_steps(gains_db, currents):
+    """k of gain ∝ I^k between adjacent codes."""
+    gains_db = np.asarray(gains_db, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if gains_db.shape != currents.shape or gains_db.size < 2 or np.any(currents <= 0):
+        raise ValueError("need two or more codes with positive currents")
+    current_db = 20 * np.log10(currents[1:] / currents[:-1])
+    if np.any(current_db <= 0):
+        raise ValueError("bias current does not rise with code")
+    return np.diff(gains_db) / current_db
+
+
 BENCHES = {
     "gain": gain,
     "match": match,
@@ -142,6 +224,9 @@ BENCHES = {
     "settle": settle,
     "function": function,
     "power": power,
+    "stability": stability,
+    "settle_open": settle_open,
+    "trim_range": trim_range,
 }
 
 

@@ -11,6 +11,7 @@ TARGET_DB = 28.5
 FREQUENCY = 7.9e9
 CODES = range(16)
 TONE_EMF = 400e-6
+SOURCE_GROUNDED = {"nsign": -1, "rref": 1e-3}
 
 # Search transient: started from the on-state operating point, the tone
 # switches on at t = 0 and the ladder and tanks settle within about 1 ns.
@@ -108,7 +109,7 @@ def trim_levels(code, vdd):
 def search(corner, target=TARGET_DB, extra_codes=()):
     stop = WINDOW_START + WINDOW_PERIODS / FREQUENCY
     deck = spice.compose(corner, "trim_search",
-                         {"code": 0, "vs": TONE_EMF, "ftone": FREQUENCY})
+                         dict(SOURCE_GROUNDED, code=0, vs=TONE_EMF, ftone=FREQUENCY))
     probe_file = corner.folder / "trim_probe.txt"
 
     with spice.Session(deck, corner.folder, "trim_search") as session:

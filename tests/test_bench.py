@@ -39,3 +39,14 @@ def test_supply_power_of_a_known_pulse():
     assert figures["average_uw"] == pytest.approx(expected, rel=0.002)
     assert figures["on_ma"] == pytest.approx(4.5)
     assert figures["off_ua"] == pytest.approx(100.0)
+
+
+def test_exponent_of_a_square_law():
+    currents = np.array([10.0, 12.0, 15.0, 20.0])
+    gains = 20 * np.log10(currents ** 0.8)
+    assert np.allclose(bench.exponent_steps(gains, currents), 0.8)
+
+
+def test_exponent_needs_rising_current():
+    with pytest.raises(ValueError):
+        bench.exponent_steps([20.0, 21.0], [12.0, 10.0])

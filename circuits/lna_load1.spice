@@ -1,0 +1,37 @@
+* ----------------------------------------------------------------------------
+* lna_load1.spice    Stage 1 tank, coupling and bias bypass
+* ----------------------------------------------------------------------------
+
+.subckt lna_load1 d1p d1n g2p g2n vb1 vb2 vdd vss
+
+* ------------------------------------------------------------------ tank coils
+* 5.85 nH tunes the drain node of Mn3 with Cc and Mn5 to about 7.85 GHz
+XLD1p  vdd   d1p   ind_q10   l=5.85n
+XLD1n  vdd   d1n   ind_q10   l=5.85n
+
+* ------------------------------------------------------------------ coupling
+* 150 fF against about 25 fF of Mn5 gate loses 1.3 dB
+XCcp   d1p   g2p   cap_cmim  w=10u  l=10u
+XCcn   d1n   g2n   cap_cmim  w=10u  l=10u
+
+* ------------------------------------------------------------------ Rb2
+* About 0.55 kohm sets the loaded Q of tank 1 near 2 for a flat band and
+* gives the Mn5 gate a bias time constant with Cc of about 0.1 ns.
+XRb2p  vb2   g2p   vss  rppd  w=2u  l=4u
+XRb2n  vb2   g2n   vss  rppd  w=2u  l=4u
+
+* ------------------------------------------------------------------ bias bypass
+* 340 fF each. A larger bypass slows the recovery of the replica node
+* after the turn-on kick, since the replica drives it with only 1/gm.
+XCb1   vb1   vss   cap_cmim  w=15u  l=15u
+XCb2   vb2   vss   cap_cmim  w=15u  l=15u
+
+* ------------------------------------------------------------------ wire loads
+XCwd1p d1p   vss   cparasitic  c=5f
+XCwd1n d1n   vss   cparasitic  c=5f
+XCwg2p g2p   vss   cparasitic  c=3f
+XCwg2n g2n   vss   cparasitic  c=3f
+XCwvb1 vb1   vss   cparasitic  c=3f
+XCwvb2 vb2   vss   cparasitic  c=3f
+
+.ends lna_load1

@@ -1,0 +1,116 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    Review findings and what covers them
+.. ----------------------------------------------------------------------------
+
+=============================
+1 Design review of the plan
+=============================
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case
+against it. The table gives the failing case, its severity, the fix that the
+design carries, and the row, bench or run that covers it. Rows are those of
+signoff/lna.toml and its locked limits.
+
+1.1 Findings
+============
+
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Gain goes as I^k (k 0.75 to 1.2). With I_bias = I_unit·(N0 + code)
+       a 0.8 dB step forces N0 of 11 or more, and a slow hot corner that is
+       4 dB low at code 8 pins the search at code 15.
+     - fatal
+     - Steps designed to 0.95 dB, the typical corner picks a code near the
+       dB midpoint (4 to 6), cascoded replicas, untrimmed spread measured,
+       target 28.5 dB.
+     - Rows trim, trim_step and untrimmed at every corner, trim with 8
+       mismatch samples; the trim-range run (make trim-range).
+   * - DR-2
+     - The cap_cmim corners move every ladder capacitor by ±10% with the
+       coils fixed, so a ladder designed for exactly 7.2 to 8.5 GHz leaves
+       S11 near -5 dB at one band edge.
+     - fatal
+     - Ripple band designed for 6.8 to 9.0 GHz, part of the second
+       resonator's capacitance in cap_cmim.
+     - Row match at every corner; the ladder tolerance run (make ladder).
+   * - DR-3
+     - Ladder loss at the band edge, hot, with caps at +10% plus a gate-bias
+       resistor of 6 kohm or less puts NF near 9 dB at ss_hot.
+     - serious
+     - Wider ladder, Rb1 of 8 to 12 kohm.
+     - Row noise at every corner.
+   * - DR-4
+     - At ss_hot and the top code the turn-on kicks the Mn1/Mn2 gates by 70
+       to 130 mV with a τ of 2 ns or more, and the supply ring reaches the
+       Mn5/Mn6 gates, 9 to 16% at 5 ns in all.
+     - serious
+     - Settling budget by path, Rb1 of 8 to 12 kohm, Rb2 from a bypassed vb2
+       as tank 1's loading resistor, stage 2 at a higher overdrive.
+     - Row settling at every corner; the settle bench prints the Mn1 and
+       Mn5 gate excursions at 5 ns (g1_kick_mv, g2_kick_mv).
+   * - DR-5
+     - A 70 uA off budget leaves replicas with 10 to 18% mirror error, and a
+       diode replica sits at another drain voltage than Mn1 and Mn5.
+     - serious
+     - Off budget of 120 uA, replicas of about 45 uA, cascoded replicas.
+     - Row trim with 8 mismatch samples; row power; the replica-to-stage
+       ratio of the trim-range run.
+   * - DR-6
+     - A degeneration coil ten times too small still leaves S11 between -5.7
+       and -6.9 dB, so the planted match fault could pass.
+     - serious
+     - The planted match fault halves the ladder's shunt coil.
+     - Fault on spec:match (listed in signoff/pending until built).
+   * - DR-7
+     - A DAC fault drawn only in the layout script is caught by LVS and moves
+       no model figure.
+     - minor
+     - The patch changes the schematic and the layout script together.
+     - Fault on spec:model_step (listed in signoff/pending until built).
+   * - DR-8
+     - Every bench runs its own search and the trim rows add 28 seeded runs,
+       about 113 CPU minutes in all.
+     - serious
+     - Short search transients from the on-state operating point in one
+       ngspice session, the 16-code sweep in seedless runs only.
+     - Wall time of .ci/run, recorded in the README.
+
+1.2 Second review
+=================
+
+A second reading of the plan and the specification gave the case below. It
+held for the plan and was checked on the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CM-1
+     - The differential μ factor from rfp/rfn to outp/outn cannot see
+       common-mode loops, because the two halves' currents cancel in vdd, vss
+       and cas. The pairs have no tail source, so common-mode signals see
+       two-stage gain and return through the shared rails and cas. A balun
+       that leaves the common mode open could let them oscillate while every
+       locked row passes.
+     - serious
+     - μ is computed for the common-mode two-port too (rfp tied to rfn, outp
+       tied to outn) with the package and the transistor-level cas driver,
+       and one turn-on transient runs with the source's common mode open.
+     - Project rows stability_dm, stability_cm and settling_cm_open at every
+       corner.
