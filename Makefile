@@ -44,9 +44,14 @@ ladder:
 	mkdir -p build/ladder
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/ladder/
 	cd build/ladder && ngspice -b $(CURDIR)/benches/ladder_tolerance.sp | tee ladder_tolerance.log
+	grep RESULT build/ladder/ladder_tolerance.log
 
 trim-range:
-	$(PYTHON) -m goslna.trim_range build/trim_range | tee build/trim_range.log
+	mkdir -p build
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) trim_range --corner $$corner --samples 8 || exit 1; \
+	  signoff sim $(CONFIG) trim_range --corner $$corner || exit 1; \
+	done 2>&1 | tee build/trim_range.log
 
 clean:
 	rm -rf build

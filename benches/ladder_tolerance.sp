@@ -1,14 +1,14 @@
-* ladder_tolerance.sp: lna_match S11 against cap_cmim and Cgs tolerance
+UWB LNA input ladder S11 against cap_cmim and Cgs tolerance
 * ----------------------------------------------------------------------------
 * ladder_tolerance.sp    Ladder S11 over cap_cmim and Cgs spread
 * ----------------------------------------------------------------------------
-* Run from the repository root with the kit's .spiceinit in the working
-* folder, because rppd needs the r3_cmc OSDI model.
+* rppd needs the r3_cmc OSDI model, so the kit's .spiceinit must sit in the
+* working folder (make ladder does this).
 
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include models/coils.spice
-.include circuits/lna_match.spice
+.include ../models/coils.spice
+.include ../circuits/lna_match.spice
 
 * ---------------------------------------------------------------- settings
 .param cgscale    = 1.0

@@ -113,4 +113,15 @@ held for the plan and was checked on the circuit.
        tied to outn) with the package and the transistor-level cas driver,
        and one turn-on transient runs with the source's common mode open.
      - Project rows stability_dm, stability_cm and settling_cm_open at every
-       corner.
+       corner (stability and settle_open benches).
+
+Both two-ports hold μ of 1 or more from 0.1 to 30 GHz at every corner
+(stability bench at each corner, 2026-12-21, schematic). The
+lowest value, just above 1, lies at 0.1 GHz, where the ladder's series
+capacitors leave the input nearly lossless and isolated. The common-mode
+port 2 returns to the on-chip ground, where the detector sits. Returned to
+board ground instead, it drives the output's common-mode current through the
+1 nH ground coil back into the ladder's first resonator, and μ falls to about
+-0.85 near 10.5 GHz at every corner. The detector never offers that path, so
+the figure is printed (mu_cm_board_min) and gates nothing. The turn-on with
+the source's common mode left open settles as fast as with it grounded.

@@ -34,17 +34,16 @@ Degeneration coil           0.7 nH     The cell's own ind_q15
 Every cap_cmim and cparasitic is scaled through the kit's cap_carea and
 cap_cpara, and the gate capacitance through a deck parameter. S11 is
 20·log10|(Zin - 100)/(Zin + 100)| with Zin = v(rfp,rfn)/i(port), taken from
-7.2 to 8.5 GHz in 10 MHz steps. The deck runs outside CI from the repository
-root, with the kit's .spiceinit in the working folder because rppd needs the
-r3_cmc model::
+7.2 to 8.5 GHz in 10 MHz steps. The deck runs outside CI, with the kit's
+.spiceinit in its working folder because rppd needs the r3_cmc model::
 
-    ngspice -b benches/ladder_tolerance.sp
+    make ladder
 
 3 Results
 ---------
 
 The worst in-band S11 for each pair of cap_cmim and Cgs offsets is given in
-the following table, in dB.
+the following table, in dB (make ladder, 2026-12-21).
 
 =================  ===========  ===========  ===========
 cap_cmim offset    Cgs -4%      Cgs 0        Cgs +4%
@@ -62,8 +61,19 @@ stretch row. The nominal entry equals the transistor stand-in at tt
 ff_cold. The high cap_cmim side is the weak one because the upper band edge
 then falls outside the shifted ripple band.
 
-4 Limits of this testbench
+4 Whole LNA
+-----------
+
+The final input pair (39 um in 26 fingers, under its cascode) shows more gate
+capacitance than the 40 um stand-in with its drain held, so the ladder ends
+less well matched in the whole LNA. There, at the code that the trim picks,
+the worst in-band S11 is -10.7 dB at tt, -9.0 dB at ss_hot, -8.8 dB at
+ss_cold and -12.3 dB at ff_cold (match bench, signoff run of 2026-12-21,
+schematic). The ss corners now sit closest to the -8.5 dB stretch row.
+
+5 Limits of this testbench
 --------------------------
 
-The termination is linear and its resistance is held fixed. A change of gm
-with the trim code moves ωT·Ls, which this testbench does not cover.
+The termination is a linear fit of the stand-in and its resistance is held
+fixed. It has not been refitted to the final input pair. A change of gm with
+the trim code moves ωT·Ls, which this testbench does not cover.

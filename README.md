@@ -1,0 +1,69 @@
+# goslna UWB receive LNA
+
+goslna's receive LNA is a hard macro for the UWB impulse-radio sensor node on IHP SG13G2. It is a fully differential 7.2 to 8.5 GHz amplifier that drives the on-chip pulse detector (50 fF per side) with at least 24 dB of differential voltage gain. The controller raises Vctrl for 30 ns around each expected OOK pulse, and the LNA draws no drain current for the rest of the 1 us symbol, so that it averages under 400 uW at 1 Mbps. It is built from sg13_lv MOS, cap_cmim and rppd for 1.08 to 1.32 V and -20 to 85 C, and follows the topology of Benamor et al., "A Fully Differential 7.2-8.5GHz LNA for a Self Synchronized and Duty-Cycled UWB OOK Receiver" (IEEE ICUWB 2015), sections III.A to III.C.
+
+## 1 Block diagram
+
+The 100 ohm port feeds a second-order 0.5 dB Chebyshev ladder whose resonators are coupled by capacitive admittance inverters. It ends in the inductively degenerated pair Mn1/Mn2, whose ωT·Ls terminates it. Two cascode stages with load coils follow. Power switching drives the cascode gates (net cas) from Vctrl, so the input gates keep their bias and the outputs stay at vdd while off. A 4-bit trim DAC sets the bias of both stages through cascoded replicas.
+
+```
+          +----- lna_match -----+   +---- lna_stage1 ----+        +---- lna_stage2 ----+
+ rfp ---->| Chebyshev ladder    |-->| Mn1/Mn2  Mn3/Mn4   |--LD1--Cc-->| Mn5/Mn6  Mn7/Mn8 |--LD2--> outp
+ rfn ---->| C inverters, Q 15   |-->| (Ls in lna_match)  |  lna_load1 | (lna_load2)      |-------> outn
+          +----------^----------+   +--------^-----------+     |      +--------^---------+
+                     | vb1 (Rb1)             | cas             | Rb2 from vb2  | cas
+ vctrl ------------------------------> lna_switch -------------+---------------+
+ iref, trim3..trim0 --> lna_trim_dac --> ib1, ib2 --> replicas Mb1, Mb2 --> vb1, vb2
+```
+
+## 2 Results
+
+The figures below come from `signoff run signoff/lna.toml` of 2026-12-21 (the CI run of this landing), on the schematic of every block. No block is drawn yet, so none is extracted. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
+
+RESULTS_TABLE
+
+## 3 Set-up
+
+The project needs the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+The main job, the whole LNA in transient at the typical corner (trim search, then a 7.9 GHz pulse 5 ns after turn-on):
+
+    make lna
+
+The tests, as CI runs them (unit tests of the measurements, then `signoff run signoff/lna.toml`):
+
+    make check
+
+`.ci/run` installs what it uses and then calls `make check`. Its wall time with this landing was CI_WALL_TIME on 8 cores.
+
+## 4 Ports
+
+The top cell keeps the order `.subckt lna rfp rfn outp outn vctrl trim3 trim2 trim1 trim0 iref vdd vss`.
+
+| Port | Direction | Description |
+|---|---|---|
+| rfp, rfn | input | RF input, 100 ohm differential port, AC-coupled by the ladder |
+| outp, outn | output | To the pulse detector, DC at vdd |
+| vctrl | input | Power switch, high = on, CMOS levels |
+| trim3 to trim0 | input | Trim code, static CMOS levels, trim3 is the MSB |
+| iref | input | 20 uA reference current into the IP |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | Substrate and ground |
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One hand-written SPICE subcircuit per block, and the top cell lna.spice |
+| models/ | Lumped coil models ind_q15 and ind_q10 |
+| benches/ | ngspice decks: the fixture (package, source, detector load, drives) and one deck per figure |
+| goslna/ | Trim search, envelope and μ measurements, and the command benches that run the decks |
+| signoff/ | The configuration, the locked limits and the pending list |
+| tests/ | Unit tests of the measurements, test cases and planted faults |
+| doc/ | Design review, failures, and the runs outside CI (ladder tolerance, trim range) |
+
+## 6 Notes
+
+The coil models are included through `[spice] include` and are also listed beside each schematic that uses them, because `signoff` requires every subcircuit of a schematic to be found in its files. ngspice therefore reports each coil model's second definition as ignored, and both copies are the same file.
+
+The runs outside CI are `make ladder` (the ladder alone with cap_cmim at ±10% against Cgs at ±4%) and `make trim-range` (gain exponent, untrimmed spread and replica ratio at every corner). Their results are in doc/ladder_tolerance.rst and doc/trim_range.rst.
