@@ -20,7 +20,28 @@ The 100 ohm port feeds a second-order 0.5 dB Chebyshev ladder whose resonators a
 
 The figures below come from `signoff run signoff/lna.toml` of 2026-12-21 (the CI run of this landing), on the schematic of every block. No block is drawn yet, so none is extracted. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
 
-RESULTS_TABLE
+The table below lists every row of the specification and the project's own rows.
+
+| Row | Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|---|
+| gain | gain.gain_min_db, lowest gain 7.2 to 8.5 GHz | at least 24 dB | 26.91 dB | ss_hot | schematic, CI run 2026-12-21 |
+| noise | noise.nf_max_db, highest NF in the band | at most 8 dB | 4.04 dB | ss_hot | schematic, CI run 2026-12-21 |
+| match | match.s11_max_db, highest S11 in the band | at most -6 dB | -8.76 dB | ss_cold | schematic, CI run 2026-12-21 |
+| settling | settle.settle_ns, envelope within 10% after the Vctrl edge | at most 5 ns | 1.59 ns | ff_cold | schematic, CI run 2026-12-21 |
+| power | power.average_uw, 3% duty at 1 Mbps | at most 400 uW | 294.6 uW | tt | schematic, CI run 2026-12-21 |
+| trim | trim.offset_db, 7.9 GHz gain after trim less 28.5 dB | -1 to +1 dB | -0.29 dB | ss_cold sample 6 | schematic, CI run 2026-12-21 |
+| trim_step | trim.step_max_db, largest step between codes | at most 1 dB | 0.81 dB | tt | schematic, CI run 2026-12-21 |
+| model | model.error_db, model against transistors at 7.9 GHz | at most 1.5 dB | not measured | | pending: no model yet |
+| function_typical | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.82 dB | tt | schematic, CI run 2026-12-21 |
+| function | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.28 dB | ss_hot | schematic, CI run 2026-12-21 |
+| untrimmed (reported) | trim.untrimmed_db, gain at code 5 before trim | none | 27.63 to 30.70 dB | all corners and samples | schematic, CI run 2026-12-21 |
+| match_stretch | match.s11_max_db | at most -8.5 dB | -8.76 dB | ss_cold | schematic, CI run 2026-12-21 |
+| noise_stretch | noise.nf_max_db | at most 6.5 dB | 4.04 dB | ss_hot | schematic, CI run 2026-12-21 |
+| stability_dm | stability.mu_dm_min, 0.1 to 30 GHz | at least 1 | 1.00001 at 0.1 GHz | ff_cold | schematic, CI run 2026-12-21 |
+| stability_cm | stability.mu_cm_min, common-mode two-port | at least 1 | 1.00001 at 0.1 GHz | ff_cold | schematic, CI run 2026-12-21 |
+| settling_cm_open | settle_open.settle_ns, source common mode open | at most 5 ns | 1.59 ns | ff_cold | schematic, CI run 2026-12-21 |
+
+The trim search picks code 5 at tt, 6 at ss_hot, 3 at ss_cold and 4 at ff_cold, and codes 1 to 7 over the mismatch samples. The LNA draws 4.32 mA when on and 116.4 uA when off at tt. Everything that is not met or not built yet is listed in signoff/pending: the model row, the layouts and their extraction, two of the three planted faults and the crossing runs.
 
 ## 3 Set-up
 
@@ -34,7 +55,7 @@ The tests, as CI runs them (unit tests of the measurements, then `signoff run si
 
     make check
 
-`.ci/run` installs what it uses and then calls `make check`. Its wall time with this landing was CI_WALL_TIME on 8 cores.
+`.ci/run` installs what it uses and then calls `make check`. Its wall time for this landing was 4 minutes (243 s on 8 cores, 26 CPU minutes).
 
 ## 4 Ports
 
