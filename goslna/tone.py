@@ -15,20 +15,29 @@ class WaveformError(ValueError):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_columns(path, names):
-    """Columns written by ngspice's wrdata: time, value pairs for each vector."""
+def read_wrdata(path, names, width, least_rows):
+    """Blocks written by ngspice's wrdata: the scale, then width - 1 values, for each vector."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise WaveformError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 4 or data.shape[1] != 2 * len(names):
-        raise WaveformError(f"{path}: expected {2 * len(names)} columns and some rows, "
-                            f"got shape {data.shape}")
-    time = data[:, 0]
+    if data.shape[0] < least_rows or data.shape[1] != width * len(names):
+        raise WaveformError(f"{path}: expected {width * len(names)} columns and "
+                            f"{least_rows} or more rows, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: a value is not finite")
+    scale = data[:, 0]
     for index in range(1, len(names)):
-        if not np.array_equal(time, data[:, 2 * index]):
-            raise WaveformError(f"{path}: vectors on different time points")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+        if not np.array_equal(scale, data[:, width * index]):
+            raise WaveformError(f"{path}: vectors on different scale points")
+    return scale, {name: data[:, width * index + 1:width * (index + 1)]
+                   for index, name in enumerate(names)}
+
+
+def read_columns(path, names):
+    """Real vectors from wrdata, on their shared time points."""
+    time, blocks = read_wrdata(path, names, 2, 4)
+    return time, {name: block[:, 0] for name, block in blocks.items()}
 
 
 def check_uniform(time, values):

@@ -4,27 +4,15 @@
 
 import numpy as np
 
-from .tone import WaveformError
+from .tone import WaveformError, read_wrdata
 
 
 def read_ac(path, names):
-    """Complex vectors written by ngspice's wrdata: frequency, real, imaginary for each."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise WaveformError(f"cannot read {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 3 * len(names):
-        raise WaveformError(f"{path}: expected {3 * len(names)} columns, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: a value is not finite")
-    frequency = data[:, 0]
-    for index in range(1, len(names)):
-        if not np.array_equal(frequency, data[:, 3 * index]):
-            raise WaveformError(f"{path}: vectors on different frequencies")
+    """Complex vectors from wrdata, on their shared rising frequencies."""
+    frequency, blocks = read_wrdata(path, names, 3, 2)
     if np.any(np.diff(frequency) <= 0):
         raise WaveformError(f"{path}: frequency does not increase")
-    return frequency, {name: data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
-                       for index, name in enumerate(names)}
+    return frequency, {name: block[:, 0] + 1j * block[:, 1] for name, block in blocks.items()}
 
 
 def waves(voltage, current, impedance):
