@@ -7,7 +7,10 @@
 ==================
 
 Each failure met while the first cut was designed is noted below with its
-cause and its fix. Figures are schematic, at the corner named.
+cause and its fix. Figures are schematic, at the corner named. Those in
+sections 1.1 to 1.3 come from the block testbenches used while each block was
+designed, which are not kept in the repository. Those in sections 1.4 and 1.5
+come from signoff sim of the named bench on 2026-12-21.
 
 1.1 Ladder synthesis left negative capacitors
 =============================================
@@ -43,7 +46,7 @@ output within 1% from 0.45 V to vdd - 0.25 V.
 1.4 Search transient stopped at 4 fs
 ====================================
 
-The first trim-search transient of the whole LNA stopped at 4 fs with
+The first trim-search transient of the whole LNA (gain bench, tt) stopped at 4 fs with
 "timestep too small" at the package node vdd_pkg, with and without Gear
 integration. The default abstol of 1 pA is too tight for the 3 mA branch
 current of the 3 nH package coil. abstol = 1e-10 in the [spice] options of
@@ -53,9 +56,10 @@ same stop with Gear integration and ran with trapezoidal integration.
 1.5 Gain 4.5 dB above the target at the nominal code
 ====================================================
 
-Put together, the blocks gave 33.0 dB at 7.9 GHz at code 5 (tt), so the
-search pinned at code 0. The ladder's voltage gain to the gates is about
+Put together, the blocks gave 33.0 dB at 7.9 GHz at code 5 (trim_range
+bench, tt), so the search pinned at code 0. The ladder's voltage gain to the gates is about
 12 dB, more than the 6 to 8 dB assumed when the stages were sized. The tank
 2 loading rppd was cut from 0.62 to 0.36 kohm, which lowers its loaded Q
-from 1.7 to about 1.1 and puts the typical corner at code 5, 28.9 dB. The
+from 1.7 to about 1.1 and puts the typical corner at code 5, 28.9 dB
+(trim_range bench, tt). The
 band also became flatter.

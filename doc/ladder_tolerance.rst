@@ -56,9 +56,10 @@ cap_cmim offset    Cgs -4%      Cgs 0        Cgs +4%
 The worst case is -10.2 dB at +10% cap_cmim and +4% Cgs, at 8.5 GHz, which
 leaves 4.2 dB to the specification's -6 dB limit and meets the -8.5 dB
 stretch row. The nominal entry equals the transistor stand-in at tt
-(-11.8 dB). With the transistors at their corners the worst in-band S11 is
--11.8 dB at tt, -10.2 dB at ss_hot, -10.7 dB at ss_cold and -13.9 dB at
-ff_cold. The high cap_cmim side is the weak one because the upper band edge
+(-11.8 dB). With the stand-in transistors at their corners the worst in-band
+S11 is -11.8 dB at tt, -10.2 dB at ss_hot, -10.7 dB at ss_cold and -13.9 dB
+at ff_cold (the stand-in testbench used while the ladder was designed, which
+is not kept in the repository). The high cap_cmim side is the weak one because the upper band edge
 then falls outside the shifted ripple band.
 
 4 Whole LNA

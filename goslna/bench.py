@@ -27,9 +27,12 @@ def tone_params():
 # Small-signal benches
 # ----------------------------------------------------------------------------
 
-def deck_figures(corner, name, code, expected, extra=None, stem=None):
+def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=()):
+    """Run a bench deck at a code; files that it writes are removed first, so none is stale."""
     params = dict(trim.SOURCE_GROUNDED, code=code)
     params.update(extra or {})
+    for written in writes:
+        (corner.folder / written).unlink(missing_ok=True)
     text = spice.run_batch(spice.compose(corner, name, params), corner.folder, stem or name)
     return spice.parse_figures(text, expected)
 
@@ -72,7 +75,7 @@ def max_step(gains):
 def settle(corner, result, source=None):
     params = tone_params()
     params.update(source or {})
-    deck_figures(corner, "settle", result.code, [], params)
+    deck_figures(corner, "settle", result.code, [], params, writes=["settle_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "settle_wave.txt",
                                    ["vctl", "vout", "g1cm", "g2cm"])
     settle_s, final = tone.settle_time(time, wave["vctl"], wave["vout"], trim.FREQUENCY,
@@ -108,7 +111,7 @@ def stability(corner, result):
     figures = {}
     for mode, sign, impedance, ground in STABILITY_CASES:
         deck_figures(corner, "stability", result.code, [], dict(ground, nsign=sign),
-                     f"stability_{mode}")
+                     f"stability_{mode}", writes=["stability_in.txt", "stability_out.txt"])
         runs = []
         for name in ("stability_in.txt", "stability_out.txt"):
             frequency, v = twoport.read_ac(corner.folder / name, PORT_NODES)
@@ -138,7 +141,7 @@ def port_quantities(v, sign):
 def function(corner, result):
     params = tone_params()
     params["tpulse"] = f"{(EDGE_NS + PULSE_DELAY_NS):.4g}n"
-    deck_figures(corner, "function", result.code, [], params)
+    deck_figures(corner, "function", result.code, [], params, writes=["function_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "function_wave.txt", ["vctl", "vout"])
     edge = tone.rising_edge(time, wave["vctl"], corner.vdd / 2)
     shape = tone.envelope(time, wave["vout"], trim.FREQUENCY)
@@ -150,7 +153,7 @@ def function(corner, result):
 
 
 def power(corner, result):
-    deck_figures(corner, "power", result.code, [])
+    deck_figures(corner, "power", result.code, [], writes=["power_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "power_wave.txt", ["isup", "vctl"])
     return supply_figures(time, wave["isup"], corner.vdd)
 
@@ -236,7 +239,8 @@ def main(argv):
         return 2
     try:
         corner = spice.Corner()
-        result = trim.search(corner, extra_codes=[NOMINAL_CODE])
+        extra = [NOMINAL_CODE] if argv[1] == "trim" else []
+        result = trim.search(corner, extra_codes=extra)
         print(result.message())
         figures = {"picked_code": result.code}
         figures.update(BENCHES[argv[1]](corner, result))
