@@ -106,6 +106,17 @@ def trim_levels(code, vdd):
 # Tone gain in one ngspice session
 # ----------------------------------------------------------------------------
 
+def gain_from_probe(path):
+    """Tone gain in dB from the differential output written by one search transient."""
+    time, columns = tone.read_columns(path, ["vout"])
+    amplitude = tone.tone_amplitude(time, columns["vout"], FREQUENCY,
+                                    WINDOW_START, WINDOW_PERIODS)
+    # 60 dB below the source is taken as no output at all
+    if amplitude < 1e-3 * TONE_EMF / 2:
+        raise TrimError(f"no tone at the output in {path}")
+    return 20 * math.log10(amplitude / (TONE_EMF / 2))
+
+
 def search(corner, target=TARGET_DB, extra_codes=()):
     stop = WINDOW_START + WINDOW_PERIODS / FREQUENCY
     deck = spice.compose(corner, "trim_search",
@@ -120,15 +131,10 @@ def search(corner, target=TARGET_DB, extra_codes=()):
                 probe_file.unlink()
             session.command(*alters,
                             f"tran {STEP:.4g} {stop:.6g} {WINDOW_START - 2 * STEP:.6g} {STEP:.4g}",
-                            f"linearize v(outp) v(outn)",
+                            "linearize v(outp) v(outn)",
                             f"wrdata {probe_file.name} v(outp)-v(outn)",
                             "destroy all")
-            time, columns = tone.read_columns(probe_file, ["vout"])
-            amplitude = tone.tone_amplitude(time, columns["vout"], FREQUENCY,
-                                            WINDOW_START, WINDOW_PERIODS)
-            if amplitude <= 0:
-                raise TrimError(f"no tone at the output at code {code}")
-            return 20 * math.log10(amplitude / (TONE_EMF / 2))
+            return gain_from_probe(probe_file)
 
         result = pick_code(measure, target)
         for code in extra_codes:

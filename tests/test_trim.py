@@ -3,10 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from goslna import trim
+from goslna import tone, trim
+
+CASES = Path(__file__).parent / "cases"
 
 
 def linear(start, slope):
@@ -97,3 +101,40 @@ def test_trim_levels_bits():
 def test_trim_levels_out_of_range(code):
     with pytest.raises(trim.TrimError):
         trim.trim_levels(code, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Gain from a search transient's output
+# ----------------------------------------------------------------------------
+
+def write_probe(path, amplitude, stop=2.8e-9):
+    time = np.arange(1.495e-9, stop, trim.STEP)
+    wave = amplitude * np.sin(2 * math.pi * trim.FREQUENCY * time + 0.3) + 1e-3
+    np.savetxt(path, np.column_stack([time, wave]))
+    return path
+
+
+def test_probe_gain_of_a_known_tone(tmp_path):
+    amplitude = trim.TONE_EMF / 2 * 10 ** (28.5 / 20)
+    gain = trim.gain_from_probe(write_probe(tmp_path / "probe.txt", amplitude))
+    assert gain == pytest.approx(28.5, abs=0.05)
+
+
+def test_probe_without_tone_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="no tone"):
+        trim.gain_from_probe(write_probe(tmp_path / "probe.txt", 0.0))
+
+
+def test_probe_too_short_fails(tmp_path):
+    with pytest.raises(tone.WaveformError):
+        trim.gain_from_probe(write_probe(tmp_path / "probe.txt", 5e-3, stop=2.2e-9))
+
+
+def test_probe_garbled_fails():
+    with pytest.raises(tone.WaveformError):
+        trim.gain_from_probe(CASES / "probe_garbled.txt")
+
+
+def test_probe_missing_fails(tmp_path):
+    with pytest.raises(tone.WaveformError):
+        trim.gain_from_probe(tmp_path / "absent.txt")
