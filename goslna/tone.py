@@ -71,8 +71,11 @@ def tone_amplitude(time, values, frequency, start, periods):
         raise WaveformError("fewer than 8 points a period")
     inside = (time >= start - step / 2) & (time < stop - step / 2)
     phase = 2 * math.pi * frequency * time[inside]
-    in_phase = np.mean(values[inside] * np.cos(phase))
-    quadrature = np.mean(values[inside] * np.sin(phase))
+    # The window is a whole number of periods but not of samples, so the
+    # offset is removed first to keep it from leaking into the tone.
+    window = values[inside] - np.mean(values[inside])
+    in_phase = np.mean(window * np.cos(phase))
+    quadrature = np.mean(window * np.sin(phase))
     return 2 * math.hypot(in_phase, quadrature)
 
 
