@@ -8,7 +8,7 @@ CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: check test signoff lna bench ladder trim-range clean
+.PHONY: check test signoff lna bench ladder trim-range plots clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -52,6 +52,16 @@ trim-range:
 	  signoff sim $(CONFIG) trim_range --corner $$corner --samples 8 || exit 1; \
 	  signoff sim $(CONFIG) trim_range --corner $$corner || exit 1; \
 	done 2>&1 | tee build/trim_range.log
+
+# datasheet curves, doc/curves.png (needs matplotlib)
+plots:
+	rm -rf build/curves
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  signoff sim $(CONFIG) curves --corner $$corner || exit 1; \
+	  mkdir -p build/curves/$$corner; \
+	  cp build/signoff/lna.sim.curves/spec/curves/$$corner/curves_*.txt build/curves/$$corner/; \
+	done
+	$(PYTHON) -m goslna.plots build/curves doc/curves.png "make plots, $$(date +%F)"
 
 clean:
 	rm -rf build

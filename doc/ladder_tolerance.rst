@@ -70,7 +70,10 @@ capacitance than the 40 um stand-in with its drain held, so the ladder ends
 less well matched in the whole LNA. There, at the code that the trim picks,
 the worst in-band S11 is -10.7 dB at tt, -9.0 dB at ss_hot, -8.8 dB at
 ss_cold and -12.3 dB at ff_cold (match bench, signoff run of 2026-12-21,
-schematic). The ss corners now sit closest to the -8.5 dB stretch row.
+schematic). The ss corners now sit closest to the -8.5 dB stretch row. The
+curves of doc/curves.png (make plots, 2026-12-21) show why: the reflection
+zero lies at 6.6 to 6.8 GHz, below the band, so S11 rises towards 8.5 GHz. A
+retune of the gate resonator to the final pair would centre it.
 
 5 Limits of this testbench
 --------------------------

@@ -219,6 +219,17 @@ def exponent_steps(gains_db, currents):
     return np.diff(gains_db) / current_db
 
 
+def curves(corner, result):
+    """Datasheet curves at the picked code, read back here so that a bad run fails."""
+    written = ["curves_ac.txt", "curves_noise.txt"]
+    deck_figures(corner, "curves", result.code, [], writes=written)
+    frequency, _ = tone.read_columns(corner.folder / written[0], ["gain", "s11"])
+    noise_frequency, _ = tone.read_columns(corner.folder / written[1], ["nf"])
+    if not np.array_equal(frequency, noise_frequency):
+        raise tone.WaveformError("gain and noise on different frequencies")
+    return {"points": frequency.size}
+
+
 BENCHES = {
     "gain": gain,
     "match": match,
@@ -230,6 +241,7 @@ BENCHES = {
     "stability": stability,
     "settle_open": settle_open,
     "trim_range": trim_range,
+    "curves": curves,
 }
 
 

@@ -41,6 +41,10 @@ The table below lists every row of the specification and the project's own rows.
 | stability_cm | stability.mu_cm_min, common-mode two-port | at least 1 | 1.00001 at 0.1 GHz | ff_cold | schematic, CI run 2026-12-21 |
 | settling_cm_open | settle_open.settle_ns, source common mode open | at most 5 ns | 1.59 ns | ff_cold | schematic, CI run 2026-12-21 |
 
+The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-21 from the schematic.
+
+![Gain, S11 and noise figure against frequency](doc/curves.png)
+
 The trim search picks code 5 at tt, 6 at ss_hot, 3 at ss_cold and 4 at ff_cold, and codes 1 to 7 over the mismatch samples. The LNA draws 4.32 mA when on and 116.4 uA when off at tt. Everything that is not met or not built yet is listed in signoff/pending: the model row, the layouts and their extraction, two of the three planted faults and the crossing runs.
 
 ## 3 Set-up
@@ -87,4 +91,4 @@ The top cell keeps the order `.subckt lna rfp rfn outp outn vctrl trim3 trim2 tr
 
 The coil models are included through `[spice] include` and are also listed beside each schematic that uses them, because `signoff` requires every subcircuit of a schematic to be found in its files. ngspice therefore reports each coil model's second definition as ignored, and both copies are the same file.
 
-The runs outside CI are `make ladder` (the ladder alone with cap_cmim at ±10% against Cgs at ±4%) and `make trim-range` (gain exponent, untrimmed spread and replica ratio at every corner). Their results are in doc/ladder_tolerance.rst and doc/trim_range.rst.
+The runs outside CI are `make ladder` (the ladder alone with cap_cmim at ±10% against Cgs at ±4%), `make trim-range` (gain exponent, untrimmed spread and replica ratio at every corner) and `make plots` (the curves above, which needs matplotlib). Their results are in doc/ladder_tolerance.rst and doc/trim_range.rst.
