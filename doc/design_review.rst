@@ -84,7 +84,7 @@ The findings of the first review are listed below.
      - serious
      - Short search transients from the on-state operating point in one
        ngspice session, the 16-code sweep in seedless runs only.
-     - Wall time of .ci/run, recorded in the README (243 s on 8 cores for
+     - Wall time of .ci/run, recorded in the README (188 s on 8 cores for
        the first landing).
 
 1.2 Second review
