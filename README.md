@@ -59,7 +59,7 @@ The tests, as CI runs them (unit tests of the measurements, then `signoff run si
 
     make check
 
-`.ci/run` installs what it uses and then calls `make check`. Its wall time for this landing was 188 s on 8 cores (about 25 CPU minutes).
+`.ci/run` installs what it uses and then calls `make check`. Its wall time for this landing was 188 s on 8 cores, in a clean clone on 2026-12-21.
 
 ## 4 Ports
 
