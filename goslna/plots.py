@@ -26,8 +26,8 @@ def draw(curves, output, run):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(3, 1, figsize=(6.4, 7.2), sharex=True)
-    panels = (("Gain (dB)", 1, 24, "min"), ("S11 (dB)", 2, -6, "max"), ("NF (dB)", 3, 8, "max"))
-    for axis, (label, column, limit, _) in zip(axes, panels):
+    panels = (("Gain (dB)", 1, 24), ("S11 (dB)", 2, -6), ("NF (dB)", 3, 8))
+    for axis, (label, column, limit) in zip(axes, panels):
         for corner, series in curves.items():
             axis.plot(series[0], series[column], label=corner, linewidth=1.2)
         axis.axvspan(*BAND_GHZ, color="0.92", zorder=0)
