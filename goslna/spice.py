@@ -26,6 +26,11 @@ FATAL_PATTERNS = (
     re.compile(r"measure .* failed", re.IGNORECASE),
 )
 
+# A singular matrix that gmin or source stepping then solved is a recovered
+# operating point, which a caller may accept once it has checked the point.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -110,11 +115,20 @@ def compose(corner, name, params):
 # Batch runs
 # ----------------------------------------------------------------------------
 
-def check_output(text):
-    for line in text.splitlines():
+def check_output(text, allow_recovered=False):
+    """Raise on the first fatal line. Returns True when a singular operating
+    point was recovered by stepping, which only allow_recovered accepts."""
+    lines = text.splitlines()
+    recovered = False
+    for index, line in enumerate(lines):
+        if allow_recovered and SINGULAR.search(line):
+            if any(RECOVERED.search(later) for later in lines[index + 1:]):
+                recovered = True
+                continue
         for pattern in FATAL_PATTERNS:
             if pattern.search(line):
                 raise SpiceError(f"ngspice: {line.strip()}")
+    return recovered
 
 
 def run_batch(deck_text, folder, stem):
@@ -178,8 +192,11 @@ class Session:
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.command("echo loaded")
 
-    def command(self, *lines):
-        """Send lines, read until the sentinel; a fatal line or an early exit raises."""
+    def command(self, *lines, allow_recovered=False):
+        """Send lines, read until the sentinel; a fatal line or an early exit raises.
+
+        Returns the output and whether a singular operating point was recovered.
+        """
         if self.process.poll() is not None:
             raise SpiceError("ngspice session has ended")
         for line in lines + (f"echo {self.SENTINEL}",):
@@ -197,8 +214,7 @@ class Session:
                 break
             output.append(line)
         text = "".join(output)
-        check_output(text)
-        return text
+        return text, check_output(text, allow_recovered)
 
     def close(self):
         if self.process.poll() is None:

@@ -5,6 +5,8 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from . import spice, tone
 
 TARGET_DB = 28.5
@@ -18,6 +20,13 @@ SOURCE_GROUNDED = {"nsign": -1, "rref": 1e-3}
 STEP = 2.5e-12
 WINDOW_START = 1.5e-9
 WINDOW_PERIODS = 10
+
+# Operating point of a search run. The outputs sit at vdd less the load
+# coils' IR drop (about 30 mV), and the on current stays within half to
+# twice the 4.5 mA budget from code 0 to code 15 at every corner.
+PROBE_VECTORS = ["vout", "outp", "outn", "vdd", "isupply"]
+OUTPUT_DROP_MAX = 0.1
+SUPPLY_RANGE = (2.25e-3, 9e-3)
 
 
 class TrimError(RuntimeError):
@@ -106,9 +115,25 @@ def trim_levels(code, vdd):
 # Tone gain in one ngspice session
 # ----------------------------------------------------------------------------
 
+def check_operating_point(columns):
+    """Refuse a search run whose LNA is not in its on state."""
+    vdd = float(np.mean(columns["vdd"]))
+    for name in ("outp", "outn"):
+        drop = vdd - float(np.mean(columns[name]))
+        if not 0 <= drop <= OUTPUT_DROP_MAX:
+            raise TrimError(f"{name} sits {drop * 1e3:.0f} mV below vdd, outside 0 to "
+                            f"{OUTPUT_DROP_MAX * 1e3:.0f} mV")
+    current = float(np.mean(columns["isupply"]))
+    low, high = SUPPLY_RANGE
+    if not low <= current <= high:
+        raise TrimError(f"supply current {current * 1e3:.2f} mA outside "
+                        f"{low * 1e3:.2f} to {high * 1e3:.2f} mA")
+
+
 def gain_from_probe(path):
-    """Tone gain in dB from the differential output written by one search transient."""
-    time, columns = tone.read_columns(path, ["vout"])
+    """Tone gain in dB from one search transient, after its operating point is checked."""
+    time, columns = tone.read_columns(path, PROBE_VECTORS)
+    check_operating_point(columns)
     amplitude = tone.tone_amplitude(time, columns["vout"], FREQUENCY,
                                     WINDOW_START, WINDOW_PERIODS)
     # 60 dB below the source is taken as no output at all
@@ -129,11 +154,14 @@ def search(corner, target=TARGET_DB, extra_codes=()):
                       for source, level in trim_levels(code, corner.vdd).items()]
             if probe_file.exists():
                 probe_file.unlink()
+            # a recovered singular point is accepted because the probe's
+            # operating point is checked before its gain is read
             session.command(*alters,
                             f"tran {STEP:.4g} {stop:.6g} {WINDOW_START - 2 * STEP:.6g} {STEP:.4g}",
-                            "linearize v(outp) v(outn)",
-                            f"wrdata {probe_file.name} v(outp)-v(outn)",
-                            "destroy all")
+                            "linearize v(outp) v(outn) v(vddi) v(vssi) i(vboard)",
+                            f"wrdata {probe_file.name} v(outp)-v(outn) v(outp)-v(vssi) "
+                            "v(outn)-v(vssi) v(vddi)-v(vssi) 0-i(vboard)",
+                            "destroy all", allow_recovered=True)
             return gain_from_probe(probe_file)
 
         result = pick_code(measure, target)

@@ -39,6 +39,29 @@ def test_aborted_run_fails():
         spice.check_output((CASES / "ngspice_timestep.log").read_text())
 
 
+def test_recovered_singular_point_needs_consent():
+    text = (CASES / "ngspice_singular_recovered.log").read_text()
+    with pytest.raises(spice.SpiceError, match="singular"):
+        spice.check_output(text)
+    assert spice.check_output(text, allow_recovered=True) is True
+
+
+def test_singular_point_without_recovery_fails():
+    text = "Warning: singular matrix:  check node lgnd#branch\nInitial Transient Solution\n"
+    with pytest.raises(spice.SpiceError, match="singular"):
+        spice.check_output(text, allow_recovered=True)
+
+
+def test_recovery_does_not_excuse_a_later_stop():
+    text = (CASES / "ngspice_timestep.log").read_text() + "Note: Dynamic gmin stepping completed\n"
+    with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
+        spice.check_output(text, allow_recovered=True)
+
+
+def test_clean_run_is_not_recovered():
+    assert spice.check_output("Initial Transient Solution\n", allow_recovered=True) is False
+
+
 def test_error_line_fails():
     with pytest.raises(spice.SpiceError):
         spice.check_output("Error: unknown subckt: xdut lna\n")

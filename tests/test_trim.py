@@ -107,10 +107,17 @@ def test_trim_levels_out_of_range(code):
 # Gain from a search transient's output
 # ----------------------------------------------------------------------------
 
-def write_probe(path, amplitude, stop=2.8e-9):
+def write_probe(path, amplitude, stop=2.8e-9, drop=0.03, current=4.3e-3):
+    """A search probe as wrdata writes it: time and value for each vector."""
     time = np.arange(1.495e-9, stop, trim.STEP)
     wave = amplitude * np.sin(2 * math.pi * trim.FREQUENCY * time + 0.3) + 1e-3
-    np.savetxt(path, np.column_stack([time, wave]))
+    vdd = np.full_like(time, 1.196)
+    vectors = {"vout": wave, "outp": vdd - drop + wave / 2, "outn": vdd - drop - wave / 2,
+               "vdd": vdd, "isupply": np.full_like(time, current)}
+    columns = []
+    for name in trim.PROBE_VECTORS:
+        columns += [time, vectors[name]]
+    np.savetxt(path, np.column_stack(columns))
     return path
 
 
@@ -118,6 +125,27 @@ def test_probe_gain_of_a_known_tone(tmp_path):
     amplitude = trim.TONE_EMF / 2 * 10 ** (28.5 / 20)
     gain = trim.gain_from_probe(write_probe(tmp_path / "probe.txt", amplitude))
     assert gain == pytest.approx(28.5, abs=0.05)
+
+
+@pytest.mark.parametrize("drop", [-0.02, 0.3])
+def test_probe_outputs_away_from_vdd_fail(tmp_path, drop):
+    amplitude = trim.TONE_EMF / 2 * 10 ** (28.5 / 20)
+    with pytest.raises(trim.TrimError, match="below vdd"):
+        trim.gain_from_probe(write_probe(tmp_path / "probe.txt", amplitude, drop=drop))
+
+
+@pytest.mark.parametrize("current", [0.0, 1e-3, 20e-3])
+def test_probe_supply_current_out_of_range_fails(tmp_path, current):
+    amplitude = trim.TONE_EMF / 2 * 10 ** (28.5 / 20)
+    with pytest.raises(trim.TrimError, match="supply current"):
+        trim.gain_from_probe(write_probe(tmp_path / "probe.txt", amplitude, current=current))
+
+
+def test_probe_of_the_old_single_vector_form_fails(tmp_path):
+    time = np.arange(1.495e-9, 2.8e-9, trim.STEP)
+    np.savetxt(tmp_path / "probe.txt", np.column_stack([time, np.sin(time * 5e10)]))
+    with pytest.raises(tone.WaveformError, match="columns"):
+        trim.gain_from_probe(tmp_path / "probe.txt")
 
 
 def test_probe_without_tone_fails(tmp_path):
