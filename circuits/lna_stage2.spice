@@ -2,7 +2,7 @@
 * lna_stage2.spice    Cascode second stage with replica
 * ----------------------------------------------------------------------------
 
-.subckt lna_stage2 g2p g2n outp outn cas ib2 vb2 vdd vss
+.subckt lna_stage2 g2p g2n outp outn cas vb2 vdd vss
 
 * ------------------------------------------------------------------ RF pair
 * 1 um fingers run at 1.5 times the current density of stage 1, so the
@@ -15,22 +15,7 @@ XMn7   outp  cas  x2p  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=20
 XMn8   outn  cas  x2n  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=20
 
 * ------------------------------------------------------------------ replica
-XMbc2  ib2   vdd  rd2  vss  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+XMbc2  vb2   vdd  rd2  vss  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
 XMb2   rd2   vb2  vss  vss  sg13_lv_nmos  w=1u   l=0.13u  ng=1
-
-* diode link, carries no DC, keeps ib2 and vb2 as separate ports for LVS
-XRdl2  ib2   vb2  vss  rppd  w=1u  l=1u
-
-* ------------------------------------------------------------------ wire loads
-XCg2p  g2p   vss  cparasitic  c=3f
-XCg2n  g2n   vss  cparasitic  c=3f
-XCx2p  x2p   vss  cparasitic  c=2f
-XCx2n  x2n   vss  cparasitic  c=2f
-XCop   outp  vss  cparasitic  c=5f
-XCon   outn  vss  cparasitic  c=5f
-XCcas  cas   vss  cparasitic  c=4f
-XCib2  ib2   vss  cparasitic  c=2f
-XCrd2  rd2   vss  cparasitic  c=1f
-XCvb2  vb2   vss  cparasitic  c=2f
 
 .ends lna_stage2

@@ -20,12 +20,4 @@ XMN1  drive  vctrl  vss  vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2
 XMP2  cas    drive  vdd  vdd  sg13_lv_pmos  w=64u  l=0.13u  ng=32
 XMN2  cas    drive  vss  vss  sg13_lv_nmos  w=24u  l=0.13u  ng=12   $ fall matched to rise
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-XW_VCTRL  vctrl  vss  cparasitic  c=3f
-XW_DRIVE  drive  vss  cparasitic  c=5f
-XW_CAS    cas    vss  cparasitic  c=10f
-
 .ends lna_switch

@@ -212,27 +212,4 @@ XS0_N            gate0         trim0    pbias         vss  sg13_lv_nmos  w=1u   
 XS0_P            gate0         trim0_n  pbias         vdd  sg13_lv_pmos  w=1u   l=0.13u ng=1
 XS0_OFF          gate0         trim0    vdd           vdd  sg13_lv_pmos  w=0.5u l=0.5u  ng=1
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-XW_IREF          iref          vss           cparasitic    c=5f
-XW_REF_MID       ref_mid       vss           cparasitic    c=2f
-XW_MIRROR_MID    mirror_mid    vss           cparasitic    c=2f
-XW_PBIAS         pbias         vss           cparasitic    c=20f
-XW_GATE3         gate3         vss           cparasitic    c=10f
-XW_GATE2         gate2         vss           cparasitic    c=6f
-XW_GATE1         gate1         vss           cparasitic    c=4f
-XW_GATE0         gate0         vss           cparasitic    c=3f
-XW_TRIM3         trim3         vss           cparasitic    c=3f
-XW_TRIM2         trim2         vss           cparasitic    c=3f
-XW_TRIM1         trim1         vss           cparasitic    c=3f
-XW_TRIM0         trim0         vss           cparasitic    c=3f
-XW_TRIM3_N       trim3_n       vss           cparasitic    c=2f
-XW_TRIM2_N       trim2_n       vss           cparasitic    c=2f
-XW_TRIM1_N       trim1_n       vss           cparasitic    c=2f
-XW_TRIM0_N       trim0_n       vss           cparasitic    c=2f
-XW_IB1           ib1           vss           cparasitic    c=10f
-XW_IB2           ib2           vss           cparasitic    c=10f
-
 .ends lna_trim_dac
