@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------------
+# lib.tcl    Placement, wiring and pin procedures for the core
+# ----------------------------------------------------------------------------
+# Coordinates are in microns. Every procedure works on the cell being edited.
+
+namespace eval lna {
+    variable origins
+    array set origins {}
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Place one kit generator with its bounding box's lower-left corner at x y.
+# Returns the bounding box {x1 y1 x2 y2} of the placed instance.
+proc lna::device {kind name x y parameters} {
+    variable origins
+    set parent [cellname list self]
+    box 0 0 0 0
+    magic::gencell sg13g2::$kind $name {*}$parameters
+    select cell $name
+    move to $x $y
+    set placed [box values]
+
+    # offset from the generated cell's own origin to this cell
+    set child [instance list celldef $name]
+    load $child
+    select top cell
+    set own [box values]
+    load $parent
+    set origins($name) [list [expr {[lindex $placed 0] - [lindex $own 0]}] \
+                             [expr {[lindex $placed 1] - [lindex $own 1]}] $child]
+    select clear
+    return $placed
+}
+
+# Position {x y} of a generator's label (D0, S1, G, B ...) in this cell.
+# Fails when the label is not there, so a renamed terminal cannot go unnoticed.
+proc lna::terminal {name label} {
+    variable origins
+    lassign $origins($name) dx dy child
+    set parent [cellname list self]
+    load $child
+    box -9999 -9999 -9999 -9999
+    findlabel $label
+    set found [box values]
+    load $parent
+    if {[lindex $found 0] == -9999} {
+        error "device $name has no label $label"
+    }
+    return [list [expr {[lindex $found 0] + $dx}] [expr {[lindex $found 1] + $dy}]]
+}
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+
+proc lna::rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Via stack over a rectangle from metal 'from' to metal 'to' (1 to 5)
+proc lna::vias {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        box $x1 $y1 $x2 $y2
+        paint metal$level
+        paint via$level
+        paint metal[expr {$level + 1}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+# Port label on metal of the top cell; the metal is painted under it
+proc lna::pin {name layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+
+proc lna::write {cell folder} {
+    file mkdir $folder
+    select top cell
+    cellname rename $cell $cell
+    save $folder/$cell.mag
+    gds write $folder/$cell.gds
+}
