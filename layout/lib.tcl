@@ -17,9 +17,16 @@ namespace eval lna {
 proc lna::device {kind name x y parameters} {
     variable origins
     set parent [cellname list self]
-    box 0 0 0 0
+
+    # Magic refuses a generator on top of an identical instance and says
+    # nothing, so each is generated at its own place and then looked for
+    box $x $y $x $y
     magic::gencell sg13g2::$kind $name {*}$parameters
+    box -9999 -9999 -9999 -9999
     select cell $name
+    if {[lindex [box values] 0] == -9999} {
+        error "the generator placed no instance $name"
+    }
     move to $x $y
     set placed [box values]
 
