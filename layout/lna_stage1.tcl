@@ -1,0 +1,383 @@
+# ----------------------------------------------------------------------------
+# lna_stage1.tcl    Input pair, cascodes and replica of stage 1
+# ----------------------------------------------------------------------------
+
+namespace eval stage1 {}
+
+# ----------------------------------------------------------------------------
+# Geometry helpers
+# ----------------------------------------------------------------------------
+
+proc stage1::snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc stage1::rect {layer x1 y1 x2 y2} {
+    lna::rect $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+}
+
+# One via level over a rectangle of at least 0.2 x 0.2 um. The lower metal
+# is grown by 'side' across and 'end' along the rectangle's long direction,
+# since the kit asks for a 50 nm end cap of the lower metal on two opposite
+# sides and Magic leaves only 5 nm of metal around each cut.
+proc stage1::via {level x1 y1 x2 y2 {side 0} {end 0.05}} {
+    if {$x2 - $x1 > $y2 - $y1} {
+        set grow_x $end
+        set grow_y $side
+    } else {
+        set grow_x $side
+        set grow_y $end
+    }
+    rect metal$level [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] \
+                     [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
+    rect metal[expr {$level + 1}] $x1 $y1 $x2 $y2
+    rect via$level $x1 $y1 $x2 $y2
+}
+
+# Via stack over a rectangle from metal 'from' up to metal 'to'
+proc stage1::stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x1 $y1 $x2 $y2 [expr {$level == 1 ? 0.01 : 0}]
+    }
+}
+
+# Substrate tie over a diffusion rectangle
+proc stage1::tap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+
+# Generator geometry of a 1.5 um, 0.13 um finger. Contact k of an island
+# sits at x + 0.15 + k * pitch, even k on the generator's drain side, and
+# the gate contact row is centred 0.15 um above the island's lower edge.
+set pitch        0.51
+set edge         0.30
+set gate_row     0.15
+set stripe_low   0.70
+set stripe_high  1.50
+
+set gap          1.00
+set ring         0.60
+set margin       0.90
+
+# Columns from left to right. Each column is one island in the lower row
+# and the island above it. The pair order p n p n p n with 4, 10, 12, 12,
+# 10, 4 fingers puts both centroids within 11 nm of the centre, and the row
+# maps onto itself when mirrored with p and n exchanged. 'side' is the gap
+# that carries the island's gate strap, so that no gap holds both halves.
+set columns {
+    dummy     2  -
+    replica   1  right
+    dummy     2  -
+    p         4  left
+    n        10  left
+    p        12  left
+    n        12  right
+    p        10  right
+    n         4  right
+    dummy     2  -
+}
+
+# Horizontal bands from the bottom edge
+set vss_band    { 0.00  1.00}
+set vb1_bus     { 1.50  1.90}
+set row_low       9.50
+set row_high     13.90
+set cas_strap   {14.40 15.64}
+set vdd_strap   {21.70 22.70}
+set top_band    {23.10 23.70}
+
+# Each half's buses come in pairs that twist at the centre of the row, so
+# that the p net runs on the first band on the left and on the second band
+# on the right, and the n net the other way round. Both halves then see the
+# same neighbours over the same lengths. The bands of a pair are 0.8 to
+# 1.2 um apart, because their coupling counts twice in the differential
+# load. A grounded shield between them would add more load to ground than
+# it removes.
+set pairs {
+    g   {{ 4.10  4.50} { 2.50  2.90}}
+    s   {{ 7.70  8.90} { 5.70  6.90}}
+    x1  {{12.10 12.42} {13.28 13.60}}
+    d   {{16.50 17.70} {18.90 20.10}}
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+set device_names {
+    dummy   {dummy_low    dummy_high}
+    replica {mb1          mbc1}
+    p       {mn1          mn3}
+    n       {mn2          mn4}
+}
+
+# Via1 on the lower or the upper half of a contact, on the side where its
+# metal2 leaves the row, so that stripes of the two nets of a device never
+# run side by side in metal2. Contacts of half height and a single gate
+# contact row, at the bottom, take about 5 fF off each gate and 2 fF off
+# each drain. They add about 1 ohm of gate and contact resistance, which
+# the capacitance-only extraction does not show. The replica is drawn the
+# same way so that it keeps matching the pair.
+set via_ends {
+    low  {viadrn -46 viasrc +46}
+    high {viadrn +46 viasrc -46}
+}
+
+set x [expr {$ring + $margin}]
+set placed {}
+set count 0
+foreach {role fingers side} $columns {
+    set width [expr {$fingers * $pitch + $edge}]
+    foreach y [list $row_low $row_high] row {low high} prefix [dict get $device_names $role] {
+        set parameters [list w 1.5 l 0.13 nf $fingers guard 0 conn_gates 1 viagate 0]
+        if {$role ne "dummy"} {
+            lappend parameters {*}[dict get $via_ends $row] diffcov 50 topc 0
+        }
+        set box [lna::device sg13_lv_nmos ${prefix}_$count [stage1::snap $x] $y $parameters]
+        if {abs([lindex $box 2] - [lindex $box 0] - $width) > 0.001} {
+            error "generator island of $fingers fingers is not $width um wide"
+        }
+    }
+    lappend placed [list $role $fingers $side [stage1::snap $x] $width]
+    set x [expr {$x + $width + $gap}]
+    incr count
+}
+set cell_width  [stage1::snap [expr {$x - $gap + $margin + $ring}]]
+set cell_height [lindex $top_band 1]
+set pair_left   [lindex [lindex $placed 3] 3]
+set pair_right  [expr {[lindex [lindex $placed end-1] 3] + [lindex [lindex $placed end-1] 4]}]
+
+# centre of the gap between the two middle islands
+set centre [expr {[lindex [lindex $placed 6] 3] - $gap / 2}]
+
+# ----------------------------------------------------------------------------
+# Substrate ring and vss band
+# ----------------------------------------------------------------------------
+
+lassign $vss_band low high
+stage1::tap 0 $low $cell_width $high
+stage1::tap 0 [lindex $top_band 0] $cell_width [lindex $top_band 1]
+stage1::tap 0 $low $ring $cell_height
+stage1::tap [expr {$cell_width - $ring}] $low $cell_width $cell_height
+stage1::stack 1 3 0.15 [expr {$low + 0.15}] [expr {$cell_width - 0.15}] [expr {$high - 0.15}]
+stage1::rect metal2 0 $low $cell_width $high
+stage1::rect metal3 0 $low $cell_width $high
+
+# ----------------------------------------------------------------------------
+# Twisted bus pairs
+# ----------------------------------------------------------------------------
+
+# Two buses on the bands first and second, from x1 to x2. The net that
+# starts on the first band steps over in metal3 just left of the centre;
+# the other one bridges over it in metal4.
+proc stage1::twist {first second x1 x2} {
+    set riser  0.30
+    set space  0.25
+    set step   [expr {$::centre - 0.15}]
+    set bridge [expr {$::centre + 0.40}]
+    lassign $first first_low first_high
+    lassign $second second_low second_high
+    set low  [expr {min($first_low, $second_low)}]
+    set high [expr {max($first_high, $second_high)}]
+
+    rect metal3 $x1 $first_low [expr {$step + $riser}] $first_high
+    rect metal3 $step $low [expr {$step + $riser}] $high
+    rect metal3 $step $second_low $x2 $second_high
+
+    set end [expr {$step - $space}]
+    rect metal3 $x1 $second_low $end $second_high
+    rect metal3 $bridge $first_low $x2 $first_high
+    rect metal4 [expr {$end - $riser}] $second_low [expr {$bridge + $riser}] $second_high
+    rect metal4 $bridge $low [expr {$bridge + $riser}] $high
+    via 3 [expr {$end - $riser}] [expr {$second_low + 0.06}] $end [expr {$second_high - 0.06}] 0 0
+    via 3 $bridge [expr {$first_low + 0.06}] [expr {$bridge + $riser}] [expr {$first_high - 0.06}] 0 0
+}
+
+# Band that carries half p or n of a pair at x
+proc stage1::band {pair half x} {
+    lassign [dict get $::pairs $pair] first second
+    if {($half eq "p") == ($x < $::centre)} {
+        return $first
+    }
+    return $second
+}
+
+foreach {pair x1 x2} [list g  0                          [expr {$pair_right + 1.0}] \
+                           s  0                          [expr {$pair_right + 1.0}] \
+                           x1 [expr {$pair_left - 0.5}]  [expr {$pair_right + 0.5}] \
+                           d  [expr {$pair_left - 0.5}]  $cell_width] {
+    stage1::twist {*}[dict get $pairs $pair] $x1 $x2
+}
+stage1::rect metal5 0 [lindex $cas_strap 0] $cell_width [lindex $cas_strap 1]
+stage1::rect metal3 0 [lindex $vdd_strap 0] $cell_width [lindex $vdd_strap 1]
+
+# ----------------------------------------------------------------------------
+# Wiring helpers
+# ----------------------------------------------------------------------------
+
+# Metal2 over contact k of the island at x, between y1 and y2
+proc stage1::stripe {x k y1 y2} {
+    set left [expr {$x + 0.05 + $k * $::pitch}]
+    rect metal2 $left $y1 [expr {$left + 0.2}] $y2
+    return $left
+}
+
+# Via2 from a 0.2 um metal2 line at left onto a metal3 band, kept 60 nm
+# inside the band so that a line that ends at the band keeps its end cap
+proc stage1::drop {left band} {
+    via 2 $left [expr {[lindex $band 0] + 0.06}] [expr {$left + 0.2}] [expr {[lindex $band 1] - 0.06}] 0 0
+}
+
+# Gate strap of an island at height y joined to a metal2 line at left.
+# The island's own strap ends at strap_end.
+proc stage1::gate_tap {left y strap_end} {
+    via 1 $left [expr {$y - 0.1}] [expr {$left + 0.2}] [expr {$y + 0.1}] 0.01 0.05
+    set from [expr {min($strap_end, $left)}]
+    set to   [expr {max($strap_end, $left + 0.2)}]
+    rect metal1 $from [expr {$y - 0.08}] $to [expr {$y + 0.08}]
+}
+
+# Left edge of the metal2 line centred in the gap on one side of an island
+proc stage1::gap_line {x width side} {
+    if {$side eq "left"} {
+        return [expr {$x - ($::gap + 0.2) / 2}]
+    }
+    return [expr {$x + $width + ($::gap - 0.2) / 2}]
+}
+
+# ----------------------------------------------------------------------------
+# Lower row: pair, replica and dummies
+# ----------------------------------------------------------------------------
+
+set low_gates [expr {$row_low + $gate_row}]
+
+foreach column $placed {
+    lassign $column role fingers side x width
+    set right [expr {$x + $width}]
+
+    switch $role {
+        dummy {
+            # gates, sources and drains on vss, tied down to the ring
+            stage1::rect metal1 $x [lindex $vss_band 0] $right [expr {$row_low + 2.17}]
+        }
+        replica {
+            # source down to the vss band
+            stage1::stripe $x 1 [expr {[lindex $vss_band 1] - 0.5}] [expr {$row_low + $stripe_low}]
+
+            # vb1 line from the upper jog down to the vb1 bus
+            set vb1_line [stage1::gap_line $x $width $side]
+            set jog [lindex [dict get $pairs d] 0]
+            stage1::rect metal2 $vb1_line [lindex $vb1_bus 0] [expr {$vb1_line + 0.2}] [lindex $jog 1]
+            stage1::rect metal3 0 [lindex $vb1_bus 0] [expr {$vb1_line + 0.5}] [lindex $vb1_bus 1]
+            stage1::drop $vb1_line $vb1_bus
+            stage1::gate_tap $vb1_line $low_gates [expr {$right - 0.15}]
+        }
+        p -
+        n {
+            for {set k 1} {$k < $fingers} {incr k 2} {
+                set left [expr {$x + 0.05 + $k * $pitch}]
+                set band [stage1::band s $role $left]
+                stage1::stripe $x $k [lindex $band 0] [expr {$row_low + $stripe_low}]
+                stage1::drop $left $band
+            }
+
+            # gate contact row joined in one gap
+            set line [stage1::gap_line $x $width $side]
+            set end  [expr {$side eq "left" ? $x + 0.15 : $right - 0.15}]
+            set band [stage1::band g $role $line]
+            stage1::rect metal2 $line [lindex $band 0] [expr {$line + 0.2}] [expr {$low_gates + 0.15}]
+            stage1::gate_tap $line $low_gates $end
+            stage1::drop $line $band
+        }
+    }
+
+    # drains of the pair and the replica straight up into their cascodes,
+    # and each half's drains tied together across the row
+    if {$role ne "dummy"} {
+        for {set k 0} {$k <= $fingers} {incr k 2} {
+            set left [stage1::stripe $x $k [expr {$row_low + $stripe_high}] [expr {$row_high + $stripe_low}]]
+            if {$role ne "replica"} {
+                stage1::drop $left [stage1::band x1 $role $left]
+            }
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Upper row: cascodes, replica cascode and dummies
+# ----------------------------------------------------------------------------
+
+set high_gates [expr {$row_high + $gate_row}]
+set cas_lines {}
+
+foreach column $placed {
+    lassign $column role fingers side x width
+    set right [expr {$x + $width}]
+
+    switch $role {
+        dummy {
+            stage1::rect metal1 $x [expr {$row_high + 0.07}] $right $cell_height
+        }
+        replica {
+            # gate to vdd from a line in the left gap
+            set vdd_line [stage1::gap_line $x $width left]
+            stage1::rect metal2 $vdd_line [expr {$high_gates - 0.15}] [expr {$vdd_line + 0.2}] [lindex $vdd_strap 1]
+            stage1::drop $vdd_line $vdd_strap
+            stage1::gate_tap $vdd_line $high_gates [expr {$x + 0.15}]
+
+            # drain on vb1, over to the vb1 line at the height of the drain buses
+            set jog [lindex [dict get $pairs d] 0]
+            set left [stage1::stripe $x 1 [expr {$row_high + $stripe_high}] [lindex $jog 1]]
+            set vb1_line [stage1::gap_line $x $width $side]
+            stage1::rect metal3 $left [lindex $jog 0] [expr {$vb1_line + 0.2}] [lindex $jog 1]
+            stage1::drop $left $jog
+            stage1::drop $vb1_line $jog
+        }
+        p -
+        n {
+            for {set k 1} {$k < $fingers} {incr k 2} {
+                set left [expr {$x + 0.05 + $k * $pitch}]
+                set band [stage1::band d $role $left]
+                stage1::stripe $x $k [expr {$row_high + $stripe_high}] [lindex $band 1]
+                stage1::drop $left $band
+            }
+            lappend cas_lines [stage1::gap_line $x $width left]
+            set last [list $x $width]
+        }
+    }
+}
+lappend cas_lines [stage1::gap_line {*}$last right]
+
+# cas along the gate contact row, joined in every gap and stacked up to
+# the strap
+stage1::rect metal1 [lindex $cas_lines 0] [expr {$high_gates - 0.08}] \
+                    [expr {[lindex $cas_lines end] + 0.2}] [expr {$high_gates + 0.08}]
+foreach line $cas_lines {
+    stage1::rect metal2 $line [expr {$high_gates - 0.15}] [expr {$line + 0.2}] [lindex $cas_strap 1]
+    stage1::via 1 $line [expr {$high_gates - 0.1}] [expr {$line + 0.2}] [expr {$high_gates + 0.1}] 0.01 0.05
+    stage1::stack 2 5 $line [expr {[lindex $cas_strap 0] + 0.06}] [expr {$line + 0.2}] [expr {[lindex $cas_strap 1] - 0.06}]
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+foreach name {g1p g1n s1p s1n} {
+    set band [stage1::band [string index $name 0] [string index $name 2] 0]
+    lna::pin $name metal3 0 [lindex $band 0] 1.0 [lindex $band 1]
+}
+foreach {name band} [list vb1 $vb1_bus vss $vss_band] {
+    lna::pin $name metal3 0 [lindex $band 0] 1.0 [lindex $band 1]
+}
+foreach name {d1p d1n} {
+    set band [stage1::band d [string index $name 2] $cell_width]
+    lna::pin $name metal3 [expr {$cell_width - 1.0}] [lindex $band 0] $cell_width [lindex $band 1]
+}
+lna::pin vdd metal3 [expr {$cell_width - 1.0}] [lindex $vdd_strap 0] $cell_width [lindex $vdd_strap 1]
+lna::pin cas metal5 [expr {$cell_width - 1.0}] [lindex $cas_strap 0] $cell_width [lindex $cas_strap 1]
