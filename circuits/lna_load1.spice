@@ -5,20 +5,22 @@
 .subckt lna_load1 d1p d1n g2p g2n vb1 vb2 vdd vss
 
 * ------------------------------------------------------------------ tank coils
-* 5.85 nH tunes the drain node of Mn3 with Cc and Mn5 to about 7.85 GHz
-XLD1p  vdd   d1p   ind_q10   l=5.85n
-XLD1n  vdd   d1n   ind_q10   l=5.85n
+* 4.3 nH tunes the extracted drain node of Mn3, with Cc and the Mn5 gate,
+* a little above the band centre, against the fall of the input pair's
+* drive with frequency
+XLD1p  vdd   d1p   ind_q10   l=4.3n
+XLD1n  vdd   d1n   ind_q10   l=4.3n
 
 * ------------------------------------------------------------------ coupling
-* 150 fF against about 25 fF of Mn5 gate loses 1.3 dB
+* 150 fF against about 40 fF of Mn5 gate and wiring loses 2 dB
 XCcp   d1p   g2p   cap_cmim  w=10u  l=10u
 XCcn   d1n   g2n   cap_cmim  w=10u  l=10u
 
 * ------------------------------------------------------------------ Rb2
-* About 0.55 kohm sets the loaded Q of tank 1 near 2 for a flat band and
-* gives the Mn5 gate a bias time constant with Cc of about 0.1 ns.
-XRb2p  vb2   g2p   vss  rppd  w=2u  l=4u
-XRb2n  vb2   g2n   vss  rppd  w=2u  l=4u
+* About 0.36 kohm sets the loaded Q of tank 1 near 1.5 for a flat band and
+* gives the Mn5 gate a bias time constant with Cc of about 0.07 ns.
+XRb2p  vb2   g2p   vss  rppd  w=2u  l=2.5u
+XRb2n  vb2   g2n   vss  rppd  w=2u  l=2.5u
 
 * ------------------------------------------------------------------ bias bypass
 * 340 fF each. A larger bypass slows the recovery of the replica node

@@ -8,44 +8,47 @@
 * Cgs of Mn1/Mn2 is the last inverter and omega_T*Ls the termination, so the
 * gate node is the second resonator.
 *
-* The gate termination (Ls 0.7 nH, 1.2 mA, 98 + j(-422) ohm at 7.8 GHz) has a
-* Q of 4.3 against the external Q of 5.0 that the prototype needs, which
-* leaves the exact synthesis with negative shunt capacitance. The values
-* below start from the prototype and are refined against the Q 15 coil loss
-* and the cap_cmim corners, and they hold only for that termination.
+* The values come from the synthesis of the prototype against the drawn and
+* extracted input pair (96 - j246 ohm a side at 7.82 GHz, tt), then a
+* worst-case refinement over the four corners with the Q 15 coil loss and
+* the cap_cmim corners. They hold only for that termination.
 
 .subckt lna_match rfp rfn g1p g1n s1p s1n vb1 vss
 
 * ---------------------------------------------------------------- input inverter
 * The series cap also blocks DC at the port.
-xc01p   rfp   n1p   cap_cmim  w=13.15u  l=13.15u      ; 259 fF, source inverter
-xc01n   rfn   n1n   cap_cmim  w=13.15u  l=13.15u
+xc01p   rfp   n1p   cap_cmim  w=11.65u  l=11.65u      ; 205 fF, source inverter
+xc01n   rfn   n1n   cap_cmim  w=11.65u  l=11.65u
 
 * ---------------------------------------------------------------- resonator 1
 * One coil per side gives n1p/n1n their DC path and keeps the common-mode
 * resonance loaded by the 50 ohm source. Its shunt capacitance is the
-* absorbed inverter parts and the wire load only.
-xl1p    n1p   vss   ind_q15   l=1.72n                 ; 7.8 GHz with C01 and C12
-xl1n    n1n   vss   ind_q15   l=1.72n
+* absorbed inverter parts and the wire load only, because a shunt cap_cmim
+* here brings a common-mode input resonance down to 30 GHz, where the
+* common-mode two-port then falls below mu = 1.
+xl1p    n1p   vss   ind_q15   l=1.887n                ; 7.8 GHz with C01 and C12
+xl1n    n1n   vss   ind_q15   l=1.887n
 
 * ---------------------------------------------------------------- inter-resonator inverter
-xc12p   n1p   g1p   cap_cmim  w=6.32u   l=6.32u       ; 60 fF, above the lossless k12
-xc12n   n1n   g1n   cap_cmim  w=6.32u   l=6.32u
+xc12p   n1p   g1p   cap_cmim  w=6.04u   l=6.04u       ; 56 fF
+xc12n   n1n   g1n   cap_cmim  w=6.04u   l=6.04u
 
 * ---------------------------------------------------------------- resonator 2 (gate)
 * Differential coil, so the gates take their DC only from Rb1 and see no
-* coil in common mode. 6.8 nH is 3.4 nH per side in differential mode.
-xl2     g1p   g1n   ind_q15   l=6.8n
-xc2p    g1p   vss   cap_cmim  w=2.31u   l=2.31u       ; 8 fF, tracks resonator 1
-xc2n    g1n   vss   cap_cmim  w=2.31u   l=2.31u
+* coil in common mode. 5.43 nH is 2.72 nH per side in differential mode.
+xl2     g1p   g1n   ind_q15   l=5.433n
+xc2p    g1p   vss   cap_cmim  w=3.55u   l=3.55u       ; 19.5 fF, tracks resonator 1
+xc2n    g1n   vss   cap_cmim  w=3.55u   l=3.55u
 
 * ---------------------------------------------------------------- gate bias feed
-* 10 kohm (9.0 to 11.0 kohm over res corners) adds about 0.2 dB of noise.
-xrb1p   vb1   g1p   vss  rppd  w=1u  l=39u
-xrb1n   vb1   g1n   vss  rppd  w=1u  l=39u
+* 6 kohm (5.4 to 6.6 kohm over res corners). With 10 kohm the turn-on kick
+* on the extracted gates decayed too slowly and settling took 4.8 ns at
+* ff_cold. The lower value costs under 0.1 dB of noise figure.
+xrb1p   vb1   g1p   vss  rppd  w=1u  l=23u
+xrb1n   vb1   g1n   vss  rppd  w=1u  l=23u
 
 * ---------------------------------------------------------------- degeneration
-* Sets the real input part omega_T*Ls of about 100 ohm with the 1.2 mA pair.
+* Sets the real input part omega_T*Ls of about 96 ohm with the 1.2 mA pair.
 xlsp    s1p   vss   ind_q15   l=0.7n
 xlsn    s1n   vss   ind_q15   l=0.7n
 
