@@ -2,9 +2,13 @@
 # Makefile    Builds, benches and sign-off of the UWB receive LNA
 # ----------------------------------------------------------------------------
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CONFIG  := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+CORNERS := tt ss_hot ss_cold ff_cold
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
@@ -13,7 +17,7 @@ export PDK      := ihp-sg13g2
 # the command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff venv lna bench layout ladder trim-range plots clean
+.PHONY: check test signoff venv lna bench layout ladder trim-range mc crossings plots layout-plot clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -76,24 +80,60 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl
 # Runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------
 
-ladder:
-	mkdir -p build/ladder
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/ladder/
-	cd build/ladder && ngspice -b $(CURDIR)/benches/ladder_tolerance.sp | tee ladder_tolerance.log
-	grep RESULT build/ladder/ladder_tolerance.log
+# gate impedance at each corner, then synthesis, refinement and tolerance
+LADDER_C12_FF ?= 50
+ladder: venv layout
+	rm -rf build/ladder
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) gate_impedance --corner $$corner --out build/ladder/$$corner || exit 1; \
+	done
+	$(PYTHON) -m goslna.ladder $(LADDER_C12_FF) \
+	  $(foreach corner,$(CORNERS),$(corner)=build/ladder/$(corner)/spec/gate_impedance/$(corner)/gate_impedance.txt) \
+	  > build/ladder/ladder.log || { cat build/ladder/ladder.log; exit 1; }
+	cat build/ladder/ladder.log
 
 trim-range: venv layout
 	mkdir -p build
-	for corner in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) trim_range --corner $$corner --samples 8 || exit 1; \
-	  signoff sim $(CONFIG) trim_range --corner $$corner || exit 1; \
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) trim_range --corner $$corner --schematic --samples 8 || exit 1; \
+	  signoff sim $(CONFIG) trim_range --corner $$corner --schematic || exit 1; \
 	done 2>&1 | tee build/trim_range.log
+
+# trim bench with 40 fixed-seed samples, and the 16-code sweep at 4 samples
+MC_SAMPLES ?= 40
+JOBS       ?= 4
+mc: venv layout
+	rm -rf build/mc
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples $(MC_SAMPLES) -j $(JOBS) \
+	    --out build/mc/trim_$$corner || exit 1; \
+	  signoff sim $(CONFIG) trim_sweep --corner $$corner --samples 4 -j $(JOBS) \
+	    --out build/mc/sweep_$$corner || exit 1; \
+	done 2>&1 | tee build/mc.log
+
+# Crossings of the specification's ranges that the corners leave out. Slow
+# and cold is the corner ss_cold. Each is a corner with conditions moved.
+CROSS_FF_HOT := --corner ff_cold --at vdd=1.08 --at temp=85
+CROSS_SS_BCS := --corner ss_hot --at rsh_rppd=234 --at cap_carea=1.35e-15 --at cap_cpara=0.9
+CROSS_FF_WCS := --corner ff_cold --at rsh_rppd=286 --at cap_carea=1.65e-15 --at cap_cpara=1.1
+CROSS_RUNS   := "$(CONFIG) gain match settle" "$(CONFIG) trim --samples 8" \
+                "signoff/lna_stage1.toml stage1_ratio" "signoff/lna_stage2.toml stage2_ratio" \
+                "signoff/lna_switch.toml switch_rise" "signoff/lna_trim_dac.toml dac_code5"
+
+crossings: venv layout
+	rm -rf build/crossings
+	index=0; for crossing in "$(CROSS_FF_HOT)" "$(CROSS_SS_BCS)" "$(CROSS_FF_WCS)"; do \
+	  for run in $(CROSS_RUNS); do \
+	    index=$$((index + 1)); echo "== $$run $$crossing"; \
+	    signoff sim $$run $$crossing -j $(JOBS) --out build/crossings/$$index || exit 1; \
+	  done; \
+	done 2>&1 | tee build/crossings.log
 
 # datasheet curves, doc/curves.png
 plots: venv layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plots.txt
 	rm -rf build/curves
-	for corner in tt ss_hot ss_cold ff_cold; do \
+	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) curves --corner $$corner || exit 1; \
 	  mkdir -p build/curves/$$corner; \
 	  cp build/signoff/lna.sim.curves/spec/curves/$$corner/curves_*.txt build/curves/$$corner/; \

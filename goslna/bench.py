@@ -54,12 +54,16 @@ def trim_row(corner, result):
     figures = {"offset_db": result.offset_db,
                "untrimmed_db": result.probes[NOMINAL_CODE]}
     if not corner.seeded:
-        names = [f"code_gain_{code}" for code in trim.CODES]
-        sweep = deck_figures(corner, "trim", NOMINAL_CODE, names)
-        gains = [sweep[name] for name in names]
-        figures["step_max_db"] = max_step(gains)
-        figures["range_db"] = gains[-1] - gains[0]
+        figures.update(trim_sweep(corner, result))
     return figures
+
+
+def trim_sweep(corner, result):
+    """Gain of all 16 codes by .ac; seeded runs only through the trim_sweep bench."""
+    names = [f"code_gain_{code}" for code in trim.CODES]
+    sweep = deck_figures(corner, "trim", NOMINAL_CODE, names)
+    gains = [sweep[name] for name in names]
+    return {"step_max_db": max_step(gains), "range_db": gains[-1] - gains[0]}
 
 
 def max_step(gains):
@@ -235,6 +239,7 @@ BENCHES = {
     "match": match,
     "noise": noise,
     "trim": trim_row,
+    "trim_sweep": trim_sweep,
     "settle": settle,
     "function": function,
     "power": power,
@@ -251,7 +256,7 @@ def main(argv):
         return 2
     try:
         corner = spice.Corner()
-        extra = [NOMINAL_CODE] if argv[1] == "trim" else []
+        extra = [NOMINAL_CODE] if argv[1] in ("trim", "trim_sweep") else []
         result = trim.search(corner, extra_codes=extra)
         print(result.message())
         figures = {"picked_code": result.code}

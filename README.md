@@ -49,17 +49,30 @@ The trim search picks code 5 at tt, 6 at ss_hot, 3 at ss_cold and 4 at ff_cold, 
 
 ## 3 Set-up
 
-The project needs the tools of the `chip` machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project runs on one Linux machine with the tools below on the PATH. The versions are those that the CI runs of this landing used.
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice | 45, with its OSDI loader | Every bench |
+| IHP SG13G2 open PDK | 0.3.0, under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) | Models (PSP 103 and r3_cmc through OSDI), Magic technology and device generators, KLayout DRC deck |
+| Magic | 8.3.629 | Drawing the core from the kit's generators, and extraction inside `signoff` |
+| Netgen | 1.5.321 | LVS inside `signoff` |
+| KLayout | 0.30.8 | DRC inside `signoff`, and `make layout-plot` |
+| signoff | 1.6c | The project's sign-off |
+| Python | 3.11, with venv | Command benches, the trim search and the unit tests (NumPy and pytest from requirements.txt) |
+| GNU make, GNU patch | 4.4.1, 2.8 | The targets below, and the planted faults |
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 The main job, the whole LNA in transient at the typical corner (trim search, then a 7.9 GHz pulse 5 ns after turn-on):
 
     make lna
 
-The tests, as CI runs them (unit tests of the measurements, then `signoff run signoff/lna.toml`):
+The tests, as CI runs them. The command creates build/venv from requirements.txt on first use, runs the unit tests of the measurements, draws the core with Magic, and runs `signoff run` on every configuration in signoff/:
 
     make check
 
-`.ci/run` installs what it uses and then calls `make check`. Its wall time for this landing was 188 s on 8 cores, in a clean clone on 2026-12-21.
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`.
 
 ## 4 Ports
 
