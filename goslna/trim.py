@@ -10,16 +10,22 @@ import numpy as np
 from . import spice, tone
 
 TARGET_DB = 28.5
+BASE_UNITS = 12     # N0 of the trim DAC, I_bias = I_unit·(N0 + code)
+
+# Probes placed by interpolation; the rest bisect, so that a gain far from
+# the expected shape still ends within the bisection's six probes or so
+INTERPOLATED_PROBES = 5
 FREQUENCY = 7.9e9
 CODES = range(16)
 TONE_EMF = 400e-6
 SOURCE_GROUNDED = {"nsign": -1, "rref": 1e-3}
 
 # Search transient: started from the on-state operating point, the tone
-# switches on at t = 0 and the ladder and tanks settle within about 1 ns.
+# switches on at t = 0. Its gain read from 1.0 ns on lies within 0.01 dB of
+# one read from 2.5 ns on, and a 4 ps step already reads 0.26 dB low.
 STEP = 2.5e-12
-WINDOW_START = 1.5e-9
-WINDOW_PERIODS = 10
+WINDOW_START = 1.0e-9
+WINDOW_PERIODS = 8
 
 # Operating point of a search run. The outputs sit at vdd less the load
 # coils' IR drop (about 30 mV), and the on current stays within half to
@@ -63,8 +69,9 @@ def pick_code(measure, target=TARGET_DB):
     """The code whose gain lies closest to target, gain rising with code.
 
     measure(code) returns the gain in dB. The ends are probed first, so a
-    target outside the range pins the code and says so, then the rest is
-    bisected.
+    target outside the range pins the code and says so. The bracket is then
+    narrowed at the code that interpolation points to, and bisected once
+    interpolation has had its probes.
     """
     if not math.isfinite(target):
         raise TrimError(f"target {target} is not a number")
@@ -88,7 +95,10 @@ def pick_code(measure, target=TARGET_DB):
         return TrimResult(high, probes[high], target, "high", probes)
 
     while high - low > 1:
-        middle = (low + high) // 2
+        if len(probes) < INTERPOLATED_PROBES:
+            middle = interpolate(low, high, probes[low], probes[high], target)
+        else:
+            middle = (low + high) // 2
         gain = probe(middle)
         if not probes[low] <= gain <= probes[high]:
             raise TrimError(f"gain is not monotonic in code: {gain:.2f} dB at code {middle} "
@@ -103,6 +113,18 @@ def pick_code(measure, target=TARGET_DB):
     else:
         code = high
     return TrimResult(code, probes[code], target, "", probes)
+
+
+def interpolate(low, high, gain_low, gain_high, target):
+    """Code between low and high where the gain would reach target.
+
+    Gain in dB goes nearly linearly with the log of the bias current, which
+    is I_unit·(BASE_UNITS + code), so the interpolation is done in that.
+    """
+    span = [math.log(BASE_UNITS + code) for code in (low, high)]
+    fraction = (target - gain_low) / (gain_high - gain_low)
+    estimate = math.exp(span[0] + fraction * (span[1] - span[0])) - BASE_UNITS
+    return min(max(round(estimate), low + 1), high - 1)
 
 
 def trim_levels(code, vdd):

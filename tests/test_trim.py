@@ -55,6 +55,33 @@ def test_search_probes_few_codes():
     assert len(probed) == len(set(probed)) <= 6
 
 
+def test_search_of_the_expected_shape_takes_four_probes():
+    gains = [20 + 8 * math.log10((trim.BASE_UNITS + code) / trim.BASE_UNITS) for code in trim.CODES]
+    for target in np.linspace(gains[0] + 0.01, gains[-1] - 0.01, 50):
+        probed = []
+
+        def measure(code):
+            probed.append(code)
+            return gains[code]
+
+        result = trim.pick_code(measure, target)
+        nearest = min(trim.CODES, key=lambda code: abs(gains[code] - target))
+        assert abs(gains[result.code] - target) == pytest.approx(abs(gains[nearest] - target))
+        assert len(set(probed)) <= 4
+
+
+def test_search_of_a_step_still_finds_the_nearer_code():
+    gains = [20.0 + 0.01 * code for code in range(8)] + [30.0 + 0.01 * code for code in range(8)]
+    assert trim.pick_code(lambda code: gains[code], 24.0).code == 7
+    assert trim.pick_code(lambda code: gains[code], 26.0).code == 8
+
+
+def test_interpolation_stays_inside_the_bracket():
+    assert trim.interpolate(3, 4, 20.0, 21.0, 25.0) == 3
+    assert trim.interpolate(3, 9, 20.0, 21.0, 10.0) == 4
+    assert trim.interpolate(3, 9, 20.0, 21.0, 30.0) == 8
+
+
 def test_pinned_high_says_so():
     result = trim.pick_code(linear(20.0, 0.5), 30.0)
     assert (result.code, result.pinned) == (15, "high")
@@ -107,9 +134,12 @@ def test_trim_levels_out_of_range(code):
 # Gain from a search transient's output
 # ----------------------------------------------------------------------------
 
-def write_probe(path, amplitude, stop=2.8e-9, drop=0.03, current=4.3e-3):
+WINDOW_END = trim.WINDOW_START + trim.WINDOW_PERIODS / trim.FREQUENCY
+
+
+def write_probe(path, amplitude, stop=WINDOW_END + 0.1e-9, drop=0.03, current=4.3e-3):
     """A search probe as wrdata writes it: time and value for each vector."""
-    time = np.arange(1.495e-9, stop, trim.STEP)
+    time = np.arange(trim.WINDOW_START - 2 * trim.STEP, stop, trim.STEP)
     wave = amplitude * np.sin(2 * math.pi * trim.FREQUENCY * time + 0.3) + 1e-3
     vdd = np.full_like(time, 1.196)
     vectors = {"vout": wave, "outp": vdd - drop + wave / 2, "outn": vdd - drop - wave / 2,
@@ -142,7 +172,7 @@ def test_probe_supply_current_out_of_range_fails(tmp_path, current):
 
 
 def test_probe_of_the_old_single_vector_form_fails(tmp_path):
-    time = np.arange(1.495e-9, 2.8e-9, trim.STEP)
+    time = np.arange(trim.WINDOW_START - 2 * trim.STEP, WINDOW_END + 0.1e-9, trim.STEP)
     np.savetxt(tmp_path / "probe.txt", np.column_stack([time, np.sin(time * 5e10)]))
     with pytest.raises(tone.WaveformError, match="columns"):
         trim.gain_from_probe(tmp_path / "probe.txt")
@@ -155,7 +185,7 @@ def test_probe_without_tone_fails(tmp_path):
 
 def test_probe_too_short_fails(tmp_path):
     with pytest.raises(tone.WaveformError):
-        trim.gain_from_probe(write_probe(tmp_path / "probe.txt", 5e-3, stop=2.2e-9))
+        trim.gain_from_probe(write_probe(tmp_path / "probe.txt", 5e-3, stop=WINDOW_END - 0.2e-9))
 
 
 def test_probe_garbled_fails():
