@@ -9,7 +9,7 @@
 * gate node is the second resonator.
 *
 * The values come from the synthesis of the prototype against the drawn and
-* extracted input pair (96 - j246 ohm a side at 7.82 GHz, tt), then a
+* extracted input pair (93 - j242 ohm a side at 7.82 GHz, tt), then a
 * worst-case refinement over the four corners with the Q 15 coil loss and
 * the cap_cmim corners. They hold only for that termination.
 
@@ -48,7 +48,7 @@ xrb1p   vb1   g1p   vss  rppd  w=1u  l=23u
 xrb1n   vb1   g1n   vss  rppd  w=1u  l=23u
 
 * ---------------------------------------------------------------- degeneration
-* Sets the real input part omega_T*Ls of about 96 ohm with the 1.2 mA pair.
+* Sets the real input part omega_T*Ls of about 93 ohm with the 1.2 mA pair.
 xlsp    s1p   vss   ind_q15   l=0.7n
 xlsn    s1n   vss   ind_q15   l=0.7n
 
