@@ -76,6 +76,11 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl
 	  || { tail -20 ../$*.log; exit 1; }
 	test -s $@
 
+# picture of the drawn core for the README, doc/layout.png
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd cells="$(LAYOUT_CELLS:%=build/layout/%.gds)" \
+	  -rd layers=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp -rd out=doc/layout.png
+
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
 # ----------------------------------------------------------------------------

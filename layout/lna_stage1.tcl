@@ -2,19 +2,13 @@
 # lna_stage1.tcl    Input pair, cascodes and replica of stage 1
 # ----------------------------------------------------------------------------
 
-namespace eval stage1 {}
+namespace eval stage1 {
+    namespace import ::lna::snap ::lna::rect
+}
 
 # ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
-
-proc stage1::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc stage1::rect {layer x1 y1 x2 y2} {
-    lna::rect $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-}
 
 # One via level over a rectangle of at least 0.2 x 0.2 um. The lower metal
 # is grown by 'side' across and 'end' along the rectangle's long direction,

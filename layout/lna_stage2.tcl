@@ -6,61 +6,13 @@
 # follow this number.
 set replica_fingers 1
 
-namespace eval stage2 {}
+namespace eval stage2 {
+    namespace import ::lna::snap ::lna::rect ::lna::stack ::lna::tap ::lna::probe
+}
 
 # ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
-
-proc stage2::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc stage2::rect {layer x1 y1 x2 y2} {
-    lna::rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-                     [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-}
-
-# Via stack from metal 'from' to metal 'to' over a cut rectangle. Every metal
-# is grown by 'grow_x' and 'grow_y' around the cuts. Magic leaves only 5 nm
-# of metal beyond a cut, which misses the 50 nm endcap of Via1 to Via4.
-proc stage2::stack {from to x1 y1 x2 y2 {grow_x 0.06} {grow_y 0.06}} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect metal$level [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] \
-                         [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
-# Substrate tie strip from the kit's own procedure, with its Metal1 squared
-# off so that strips meeting at a corner leave no notch
-proc stage2::tap {x1 y1 x2 y2} {
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    sg13g2::subconn_draw
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-# Offsets of a generator's labels from its placed corner, read from a probe
-# instance that is deleted again
-proc stage2::probe {kind parameters labels} {
-    lna::device $kind probe 0 0 $parameters
-    set offsets {}
-    foreach label $labels {
-        lappend offsets [lna::terminal probe $label]
-    }
-    select cell probe
-    delete
-    return $offsets
-}
-
-# Generator with its first contact column at x and its diffusion centre at y
-proc stage2::device {kind name x y parameters} {
-    set first [expr {[dict get $parameters nf] > 1 ? "D0" : "D"}]
-    lassign [lindex [probe $kind $parameters $first] 0] dx dy
-    lna::device $kind $name [snap [expr {$x - $dx}]] [snap [expr {$y - $dy}]] $parameters
-}
 
 # Metal2 riser from a contact column to a Metal3 bus
 proc stage2::riser {x y1 y2} {
@@ -145,7 +97,7 @@ set right_cascode   [expr {$pair_fingers - $cascode_fingers}]
 # 43 fingers with dummies at both ends and in the centre, all sources on vss
 set pair_parameters [list w $pair_width l $length nf $pair_fingers guard 0 \
     topc 0 botc 1 conn_gates 0 viagate 0]
-stage2::device sg13_lv_nmos pair 0 0 $pair_parameters
+lna::place sg13_lv_nmos pair 0 0 $pair_parameters
 lassign [lna::terminal pair D0] x0 pair_y
 set pitch    [stage2::snap [expr {[lindex [lna::terminal pair S1] 0] - $x0}]]
 set gate_pad [lindex [lna::terminal pair G0] 1]
@@ -168,8 +120,8 @@ set cascode_parameters [list w $cascode_width l $length nf $cascode_fingers guar
     topc 0 botc 1 conn_gates 1 viagate 0 viadrn 0]
 lassign [stage2::probe sg13_lv_nmos $cascode_parameters {D0 G}] contact gate
 set cascode_y [stage2::snap [expr {$cascode_gate + [lindex $contact 1] - [lindex $gate 1]}]]
-stage2::device sg13_lv_nmos mn7 [column 0] $cascode_y $cascode_parameters
-stage2::device sg13_lv_nmos mn8 [column $right_cascode] $cascode_y $cascode_parameters
+lna::place sg13_lv_nmos mn7 [column 0] $cascode_y $cascode_parameters
+lna::place sg13_lv_nmos mn8 [column $right_cascode] $cascode_y $cascode_parameters
 set out_bus [stage2::snap [expr {$cascode_y + $cascode_width / 2 + 0.65}]]
 
 # Replica left of the pair, on the rows of the devices that it copies. A
@@ -177,10 +129,10 @@ set out_bus [stage2::snap [expr {$cascode_y + $cascode_width / 2 + 0.65}]]
 set replica_dummies [expr {$replica_fingers % 2 ? 1 : 2}]
 set replica_nf      [expr {$replica_fingers + $replica_dummies}]
 set replica_first   [expr {-4 - $replica_nf}]
-stage2::device sg13_lv_nmos mb2 [column $replica_first] $pair_y \
+lna::place sg13_lv_nmos mb2 [column $replica_first] $pair_y \
     [list w $pair_width l $length nf $replica_nf guard 0 topc 0 botc 1 \
           conn_gates 0 viagate 0]
-stage2::device sg13_lv_nmos mbc2 [column [expr {$replica_first + 1}]] $cascode_y \
+lna::place sg13_lv_nmos mbc2 [column [expr {$replica_first + 1}]] $cascode_y \
     [list w $cascode_width l $length nf $replica_fingers guard 0 topc 0 botc 1 \
           conn_gates 1 viagate 0 viadrn 0]
 set mbc2_gate [lna::terminal mbc2 G]

@@ -2,60 +2,8 @@
 # lna_switch.tcl    Cascode gate driver for power switching
 # ----------------------------------------------------------------------------
 
-namespace eval switch {}
-
-# ----------------------------------------------------------------------------
-# Geometry helpers
-# ----------------------------------------------------------------------------
-
-proc switch::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc switch::rect {layer x1 y1 x2 y2} {
-    lna::rect $layer [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-                     [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-}
-
-# Via stack from metal 'from' to metal 'to' over a cut rectangle. Every metal
-# is grown by 'grow_x' and 'grow_y' around the cuts. Magic leaves only 5 nm
-# of metal beyond a cut, which misses the 50 nm endcap of Via1 to Via4.
-proc switch::stack {from to x1 y1 x2 y2 {grow_x 0.06} {grow_y 0.06}} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect metal$level [expr {$x1 - $grow_x}] [expr {$y1 - $grow_y}] \
-                         [expr {$x2 + $grow_x}] [expr {$y2 + $grow_y}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
-# Substrate tie strip from the kit's own procedure, with its Metal1 squared
-# off so that strips meeting at a corner leave no notch
-proc switch::tap {x1 y1 x2 y2} {
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    sg13g2::subconn_draw
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-}
-
-# Offsets of a generator's labels from its placed corner, read from a probe
-# instance that is deleted again
-proc switch::probe {kind parameters labels} {
-    lna::device $kind probe 0 0 $parameters
-    set offsets {}
-    foreach label $labels {
-        lappend offsets [lna::terminal probe $label]
-    }
-    select cell probe
-    delete
-    return $offsets
-}
-
-# Generator with its first contact column at x and its diffusion centre at y
-proc switch::device {kind name x y parameters} {
-    set first [expr {[dict get $parameters nf] > 1 ? "D0" : "D"}]
-    lassign [lindex [probe $kind $parameters $first] 0] dx dy
-    lna::device $kind $name [snap [expr {$x - $dx}]] [snap [expr {$y - $dy}]] $parameters
+namespace eval switch {
+    namespace import ::lna::snap ::lna::rect ::lna::stack ::lna::tap ::lna::probe
 }
 
 # ----------------------------------------------------------------------------
@@ -86,7 +34,7 @@ set vctrl_column -2
 # Devices
 # ----------------------------------------------------------------------------
 
-switch::device sg13_lv_pmos mp1 0 0 [concat $p_parameters nf $input_p_fingers]
+lna::place sg13_lv_pmos mp1 0 0 [concat $p_parameters nf $input_p_fingers]
 lassign [lna::terminal mp1 D0] x0 p_y
 set pitch [switch::snap [expr {[lindex [lna::terminal mp1 S1] 0] - $x0}]]
 set p_gate [lindex [lna::terminal mp1 G] 1]
@@ -95,7 +43,7 @@ proc column {k} {
     return [switch::snap [expr {$::x0 + $k * $::pitch}]]
 }
 
-switch::device sg13_lv_pmos mp2 [column $driver_first] $p_y [concat $p_parameters nf $driver_p_fingers]
+lna::place sg13_lv_pmos mp2 [column $driver_first] $p_y [concat $p_parameters nf $driver_p_fingers]
 
 # vertical bands from the PMOS row down
 set ntap_top    [switch::snap [expr {$p_gate + 0.75}]]
@@ -103,8 +51,8 @@ set ntap_bottom [switch::snap [expr {$p_y - $finger / 2 - 0.6}]]
 set ptap_top    [switch::snap [expr {$ntap_bottom - 1.4}]]
 set n_y         [switch::snap [expr {$ptap_top - $finger / 2 - 0.8}]]
 
-switch::device sg13_lv_nmos mn1 [column $input_first] $n_y [concat $n_parameters nf $input_n_fingers]
-switch::device sg13_lv_nmos mn2 [column $driver_first] $n_y [concat $n_parameters nf $driver_n_fingers]
+lna::place sg13_lv_nmos mn1 [column $input_first] $n_y [concat $n_parameters nf $input_n_fingers]
+lna::place sg13_lv_nmos mn2 [column $driver_first] $n_y [concat $n_parameters nf $driver_n_fingers]
 set n_gate [lindex [lna::terminal mn1 G] 1]
 set ptap_bottom [switch::snap [expr {$n_gate - 0.75}]]
 

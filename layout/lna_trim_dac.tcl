@@ -13,6 +13,7 @@ set diode_units   2
 set array_columns 8
 
 namespace eval dac {
+    namespace import ::lna::snap ::lna::rect
     variable offsets
     array set offsets {}
 }
@@ -20,15 +21,6 @@ namespace eval dac {
 # ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
-
-proc dac::snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc dac::rect {layer x1 y1 x2 y2} {
-    lna::rect $layer [dac::snap [expr {min($x1, $x2)}]] [dac::snap [expr {min($y1, $y2)}]] \
-                     [dac::snap [expr {max($x1, $x2)}]] [dac::snap [expr {max($y1, $y2)}]]
-}
 
 # Via stack centred on x y. Every cut gets 0.055 um of metal on all sides,
 # and a metal between two vias is padded to 0.3 x 0.5 um for the area rule.
