@@ -19,11 +19,11 @@ Rboard  tref     0     {rboard}
 
 .control
 ac dec 50 0.1g 30g
-wrdata stability_in.txt v(rfp) v(rfn) v(sp) v(sn) v(outp) v(outn) v(op) v(on)
+wrdata stability_in.txt v(rfp) v(rfn) v(sp) v(sn) v(sref) v(outp) v(outn) v(op) v(on) v(tref)
 alter vsp ac = 0
 alter vtp ac = 1
 alter vtn ac = $&portsign
 ac dec 50 0.1g 30g
-wrdata stability_out.txt v(rfp) v(rfn) v(sp) v(sn) v(outp) v(outn) v(op) v(on)
+wrdata stability_out.txt v(rfp) v(rfn) v(sp) v(sn) v(sref) v(outp) v(outn) v(op) v(on) v(tref)
 .endc
 .end

@@ -128,18 +128,25 @@ def stability(corner, result):
     return figures
 
 
-PORT_NODES = ["rfp", "rfn", "sp", "sn", "outp", "outn", "op", "on"]
+PORT_NODES = ["rfp", "rfn", "sp", "sn", "sref", "outp", "outn", "op", "on", "tref"]
 
 
 def port_quantities(v, sign):
-    """Port voltage and current into the LNA, differential (sign -1) or common mode (+1)."""
+    """Port voltage and current into the LNA, differential (sign -1) or common mode (+1).
+
+    Each port's voltages are taken against its own return (sref for the
+    source, tref for the termination), so that a return on the chip's
+    ground does not count the bounce of that ground as signal.
+    """
     into = {"rfp": (v["sp"] - v["rfp"]) / 50, "rfn": (v["sn"] - v["rfn"]) / 50,
             "outp": (v["op"] - v["outp"]) / 50, "outn": (v["on"] - v["outn"]) / 50}
+    port = {"rfp": v["rfp"] - v["sref"], "rfn": v["rfn"] - v["sref"],
+            "outp": v["outp"] - v["tref"], "outn": v["outn"] - v["tref"]}
     if sign < 0:
-        return (v["rfp"] - v["rfn"], (into["rfp"] - into["rfn"]) / 2,
-                v["outp"] - v["outn"], (into["outp"] - into["outn"]) / 2)
-    return ((v["rfp"] + v["rfn"]) / 2, into["rfp"] + into["rfn"],
-            (v["outp"] + v["outn"]) / 2, into["outp"] + into["outn"])
+        return (port["rfp"] - port["rfn"], (into["rfp"] - into["rfn"]) / 2,
+                port["outp"] - port["outn"], (into["outp"] - into["outn"]) / 2)
+    return ((port["rfp"] + port["rfn"]) / 2, into["rfp"] + into["rfn"],
+            (port["outp"] + port["outn"]) / 2, into["outp"] + into["outn"])
 
 
 def function(corner, result):

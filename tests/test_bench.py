@@ -50,3 +50,22 @@ def test_exponent_of_a_square_law():
 def test_exponent_needs_rising_current():
     with pytest.raises(ValueError):
         bench.exponent_steps([20.0, 21.0], [12.0, 10.0])
+
+
+def port_voltages(return_bounce):
+    """Ports driven 1 V differentially on top of 0.2 V common mode, over returns that move."""
+    source, load = return_bounce
+    v = {"rfp": source + 0.2 + 0.5, "rfn": source + 0.2 - 0.5, "sref": source,
+         "outp": load + 0.2 + 0.5, "outn": load + 0.2 - 0.5, "tref": load}
+    v.update({"sp": v["rfp"] + 0.05, "sn": v["rfn"] - 0.05, "op": v["outp"], "on": v["outn"]})
+    return {name: np.array([value]) for name, value in v.items()}
+
+
+@pytest.mark.parametrize("bounce", [(0.0, 0.0), (0.3, 0.0), (0.0, -0.7)])
+def test_port_voltages_are_taken_against_their_returns(bounce):
+    v1, i1, v2, i2 = bench.port_quantities(port_voltages(bounce), -1)
+    assert (v1[0], v2[0]) == (pytest.approx(1.0), pytest.approx(1.0))
+    assert i1[0] == pytest.approx(0.05 / 50)
+    v1, i1, v2, i2 = bench.port_quantities(port_voltages(bounce), 1)
+    assert (v1[0], v2[0]) == (pytest.approx(0.2), pytest.approx(0.2))
+    assert i1[0] == pytest.approx(0.0)
