@@ -27,8 +27,8 @@ XC_OUT   ib1        pbias      out_mid    vddi  sg13_lv_pmos  w=272u l=0.5u ng=1
 Vib1     ib1        vb1        0
 
 * Rb1 of the input ladder
-XRB1P    vb1        g1p        vssi  rppd  w=1u  l=39u
-XRB1N    vb1        g1n        vssi  rppd  w=1u  l=39u
+XRB1P    vb1        g1p        vssi  rppd  w=1u  l=23u
+XRB1N    vb1        g1n        vssi  rppd  w=1u  l=23u
 
 * ----------------------------------------------------------------------------
 * Coils and stage
@@ -38,8 +38,8 @@ XLSP     s1p_coil   vssi       ind_q15  l=0.7n
 XLSN     s1n_coil   vssi       ind_q15  l=0.7n
 Vs1p     s1p        s1p_coil   0
 Vs1n     s1n        s1n_coil   0
-XLD1P    vddi       d1p        ind_q10  l=5.85n
-XLD1N    vddi       d1n        ind_q10  l=5.85n
+XLD1P    vddi       d1p        ind_q10  l=4.3n
+XLD1N    vddi       d1n        ind_q10  l=4.3n
 
 xdut     g1p g1n s1p s1n d1p d1n vddi vb1 vddi vssi  lna_stage1
 

@@ -27,16 +27,16 @@ XC_OUT   ib2        pbias      out_mid    vddi  sg13_lv_pmos  w=272u l=0.5u ng=1
 Vib2     ib2        vb2        0
 
 * Rb2 and the bias bypass of the stage 1 tank
-XRB2P    vb2        g2p        vssi  rppd      w=2u   l=4u
-XRB2N    vb2        g2n        vssi  rppd      w=2u   l=4u
+XRB2P    vb2        g2p        vssi  rppd      w=2u   l=2.5u
+XRB2N    vb2        g2n        vssi  rppd      w=2u   l=2.5u
 XCB2     vb2        vssi             cap_cmim  w=15u  l=15u
 
 * ----------------------------------------------------------------------------
 * Load coils and stage
 * ----------------------------------------------------------------------------
 
-XLD2P    vddi       outp_coil  ind_q10  l=5.3n
-XLD2N    vddi       outn_coil  ind_q10  l=5.3n
+XLD2P    vddi       outp_coil  ind_q10  l=4.6n
+XLD2N    vddi       outn_coil  ind_q10  l=4.6n
 Voutp    outp_coil  outp       0
 Voutn    outn_coil  outn       0
 Cdetp    outp       vssi       50f

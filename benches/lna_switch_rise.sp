@@ -35,11 +35,11 @@ XT_OUT2  out2_mid   pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=1
 XC_OUT2  vb2        pbias      out2_mid   vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
 
 * gate feeds and bypass as in the ladder and the stage 1 tank
-XRB1P    vb1        g1p        vssi  rppd      w=1u   l=39u
-XRB1N    vb1        g1n        vssi  rppd      w=1u   l=39u
+XRB1P    vb1        g1p        vssi  rppd      w=1u   l=23u
+XRB1N    vb1        g1n        vssi  rppd      w=1u   l=23u
 XCB1     vb1        vssi             cap_cmim  w=15u  l=15u
-XRB2P    vb2        g2p        vssi  rppd      w=2u   l=4u
-XRB2N    vb2        g2n        vssi  rppd      w=2u   l=4u
+XRB2P    vb2        g2p        vssi  rppd      w=2u   l=2.5u
+XRB2N    vb2        g2n        vssi  rppd      w=2u   l=2.5u
 XCB2     vb2        vssi             cap_cmim  w=15u  l=15u
 
 * ----------------------------------------------------------------------------
@@ -64,10 +64,10 @@ XMB2     rd2        vb2        vssi       vssi  sg13_lv_nmos  w=1.5u l=0.13u  ng
 
 XLSP     s1p        vssi       ind_q15  l=0.7n
 XLSN     s1n        vssi       ind_q15  l=0.7n
-XLD1P    vddi       d1p        ind_q10  l=5.85n
-XLD1N    vddi       d1n        ind_q10  l=5.85n
-XLD2P    vddi       outp       ind_q10  l=5.3n
-XLD2N    vddi       outn       ind_q10  l=5.3n
+XLD1P    vddi       d1p        ind_q10  l=4.3n
+XLD1N    vddi       d1n        ind_q10  l=4.3n
+XLD2P    vddi       outp       ind_q10  l=4.6n
+XLD2N    vddi       outn       ind_q10  l=4.6n
 Cdetp    outp       vssi       50f
 Cdetn    outn       vssi       50f
 
