@@ -23,9 +23,8 @@ xc01n   rfn   n1n   cap_cmim  w=11.65u  l=11.65u
 * ---------------------------------------------------------------- resonator 1
 * One coil per side gives n1p/n1n their DC path and keeps the common-mode
 * resonance loaded by the 50 ohm source. Its shunt capacitance is the
-* absorbed inverter parts and the wire load only, because a shunt cap_cmim
-* here brings a common-mode input resonance down to 30 GHz, where the
-* common-mode two-port then falls below mu = 1.
+* absorbed inverter parts and the wire load only, since the refinement
+* reaches the same S11 without a shunt cap_cmim here.
 xl1p    n1p   vss   ind_q15   l=1.887n                ; 7.8 GHz with C01 and C12
 xl1n    n1n   vss   ind_q15   l=1.887n
 

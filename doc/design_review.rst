@@ -126,3 +126,76 @@ board ground instead, it drives the output's common-mode current through the
 -0.85 near 10.5 GHz at every corner. The detector never offers that path, so
 the figure is printed (mu_cm_board_min) and gates nothing. The turn-on with
 the source's common mode left open settles as fast as with it grounded.
+
+1.3 Review of the first cut
+===========================
+
+The first cut was reviewed as built, on the schematic, before the core was
+drawn. The findings below were each shown with the named bench at one
+corner. The fixes were made while the core was drawn and are judged on the
+extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - The ladder gave one reflection zero at 6.6 to 6.8 GHz, below the
+       band, and S11 rose to -8.76 dB at 8.5 GHz at ss_cold. The gain fell
+       by 1.5 dB from 7.5 to 8.5 GHz.
+     - serious
+     - The gate impedance of the extracted pair is measured at every corner
+       and the ladder synthesised against it, then refined over the corners
+       (goslna.ladder). The termination's Q is 2.6, below the prototype's
+       5.0, so the synthesis needs no change of Ls or pair. Tank 1 is tuned
+       above the band centre. S11 is -16.8 dB or better at every corner.
+     - Rows match and gain at every corner; make ladder (doc/ladder_tolerance.rst).
+   * - FC-2
+     - At ss with rppd and cap_cmim at bcs the search picked code 15, and
+       at ff with them at wcs code 1, so the trim range was used up at the
+       crossings.
+     - serious
+     - Stage 2 moved to 1.5 um fingers, out of velocity saturation, which
+       lifts the trim range at ss from 5.5 to 7.2 dB. A quarter of the tank
+       2 load is a PMOS in deep triode, which does not follow the rppd
+       corner. The nominal code is 5, and the crossings pick codes 3 to 12
+       over 8 samples.
+     - Rows trim_margin at every corner (8 samples) and trim_margin_ff_hot,
+       trim_margin_ss_bcs and trim_margin_ff_wcs at the crossings; make
+       crossings with 8 samples.
+   * - FC-3
+     - A singular matrix at one code's operating point, recovered by gmin
+       stepping, failed the search at ff with wcs passives, sample 4.
+     - serious
+     - The search accepts a recovered point only after it checks the
+       outputs (within 100 mV below vdd) and the supply current (2.25 to
+       9 mA) of every probe, and fails otherwise.
+     - Unit tests on the recorded ngspice output
+       (tests/cases/ngspice_singular_recovered.log) and on probes off their
+       operating point.
+   * - FC-4
+     - The stage 2 replica was one 1 um finger with a ratio σ of 7.6 to
+       9.4%, against the 3% of the plan.
+     - minor
+     - One 1.5 um finger, the finger of the new stage 2 pair, at the same
+       45 uA. The off current is unchanged. Two fingers would add 45 uA of
+       off current (52 uW of average power) for a σ smaller by √2.
+     - make mc (doc/monte_carlo.rst); row trim with 8 samples.
+   * - FC-5
+     - The README named only "the tools of the chip machine".
+     - minor
+     - The README lists each tool, its version and the kit.
+     - README section 3.
+   * - FC-6
+     - In a fresh clone with an empty HOME, make check stopped at once with
+       "No module named pytest", because only .ci/run made the virtual
+       environment.
+     - serious
+     - make check creates build/venv from requirements.txt itself, and
+       .ci/run calls make check.
+     - .ci/run in a clean clone with an empty HOME.

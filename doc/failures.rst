@@ -63,3 +63,144 @@ bench, tt), so the search pinned at code 0. The ladder's voltage gain to the gat
 from 1.7 to about 1.1 and puts the typical corner at code 5, 28.9 dB
 (trim_range bench, tt). The
 band also became flatter.
+
+==================================
+2 Design failures of the drawn core
+==================================
+
+Each failure met while the core was drawn, extracted and closed over the
+corners is noted below with its cause and its fix.
+
+2.1 Rail devices missing from the DAC array
+===========================================
+
+Only one rail device (T) of 90 was placed in the first DAC array, and DRC
+still passed. A picture of the GDS showed it. Magic refuses to place a
+generated device on an identical instance, so each new generator landed on
+the first one at the origin, and the placement procedure went on without a
+word. The fix places every generator away from the origin, and the
+placement procedure now fails when the instance it asked for is missing.
+
+2.2 Metal too small at via stacks
+=================================
+
+Magic paints each metal of a via stack only as large as the cut area. That
+misses the 50 nm end cap of Via1 to Via4 and the 0.144 um² minimum area of
+Metal2 and Metal3 (rules M2.d and M3.d in stage 2 and the switch, M2.d at
+the DAC's gate jumpers). The stack procedure now grows every metal around
+its cuts, and small landing pads are at least 0.5 um long.
+
+2.3 Metal1 spacing at the edges of the DAC
+==========================================
+
+The tie column beside the mirror array was placed from the array's nominal
+width rather than from the last unit's diffusion, so it came 0.03 um from a
+drain strip (M1.b). In the bit switches the PMOS pass device was wired at
+the NMOS device's terminal positions, because the cache of terminal offsets
+was keyed by size and both devices share it. The column moved out by
+0.3 um, and the cache key now holds the device kind.
+
+2.4 Coupling between the two halves of stage 2
+==============================================
+
+The first drawn stage 2 coupled g2p to g2n by 8.4 fF, because Metal2 gate
+stubs of the two nets ran side by side at 0.25 um and the two gate buses
+were 0.35 um apart. The upper bus now lands directly on the gate tails and
+the lower bus is reached from below, which gives 4.2 fF, about half of it
+in the device itself. The cascode drains had 9.8 fF to their sources
+through the generator's Metal2 on every column. They now leave on Metal1,
+which gives 5.4 fF.
+
+2.5 Switch row not judged with schematic loads
+==============================================
+
+The switch's rise-time bench first loaded cas with lna_stage1 and
+lna_stage2 taken from their schematics. The spec check does not judge a row
+whose deck uses cells with no layout in that configuration, so the row
+stayed unjudged. The bench now loads cas with kit transistors of the stage
+sizes, wired and biased as in the LNA, and with 47 fF of estimated cas
+wiring (15 fF between the cells and about 16 fF inside each stage).
+
+2.6 Gates of stage 1 shorted in LVS
+===================================
+
+Two gate straps of different nets shared each gap between fingers, with
+their Via1 cuts 0.22 um apart, and Magic merges cuts that close into one
+contact when it reads the GDS back, which shorted g1p to g1n. Each gap now
+holds one gate strap, and via cuts of different nets stay more than
+0.22 um apart in every cell. The straight drain-to-source stripes also left
+x1 in many pieces until x1p and x1n got straps across the row.
+
+2.7 First draw of stage 1 overloaded the RF nodes
+=================================================
+
+The first drawn stage 1 coupled g1p to g1n by 13.7 fF and d1 to x1 by
+12 fF. In the whole LNA at tt the trim moved from code 4 to 9 and the gain
+ripple grew from 0.85 to 3.2 dB. Separate buses, one gate strap per gap,
+crossovers at the row centre, staggered vias, half-height contacts and one
+gate contact row brought the extraction to about 12 fF more on each gate
+and 15 fF more on each drain than the schematic. A grounded shield between
+the bus pairs coupled more and was taken out.
+
+2.8 Ladder and tank 1 detuned by the drawn core
+===============================================
+
+With every cell extracted, the first cut's ladder gave -7.5 dB of S11 at
+the slow corners, and the gain fell by 3.9 dB across the band in stage 1
+alone, because the extra gate and drain capacitance moved the gate
+resonator and tank 1 down. The ladder was synthesised again against the
+measured gate impedance of the extracted pair, and tank 1 was tuned above
+the band centre (LD1 4.3 nH, Rb2 0.36 kohm) with LD2 at 4.6 nH. S11 is
+-16.8 dB or better and the in-band ripple 1.1 to 1.5 dB at every corner.
+
+2.9 Trim range used up at the crossings
+=======================================
+
+At ss, 1.08 V and 85 C with rppd and cap_cmim at bcs, the first cut picked
+code 15, and the top codes added only 0.1 dB each. Stage 2 ran at 45 uA per
+1 um finger and was velocity saturated there. At 1.5 um fingers and the
+current density of stage 1 the range at ss grew from 5.5 to 7.2 dB, and the
+crossings pick codes 3 to 12.
+
+2.10 Replica ratio with wide cascodes
+=====================================
+
+Stage 2 at 1.5 um fingers was first drawn with cascodes 1.5 times as wide
+as the pair, and its replica ratio reached 1.058 at ff_cold. The replica's
+cascode is in triode at 1.32 V, so its drain sits near the replica's gate
+while the pair's drain sits at vdd less the cascode's Vgs, and the wider
+cascode raised that drain further. The cascodes are now as wide as the
+pair (ratio 1.050 at ff_cold). The ratio rows of both stages allow one trim
+step at code 5, as the DAC's row does.
+
+2.11 Settling after the turn-on kick
+====================================
+
+With everything extracted, the envelope at ff_cold stood 10% high from 3 to
+5.5 ns after the Vctrl edge, and settling took 4.8 ns. The Mn1/Mn2 gates
+were kicked by 70 mV and recovered through Rb1 (10 kohm) into about
+150 fF of gate node with a time constant of about 2.5 ns. Rb1 was lowered
+to 6 kohm, which gives 1.7 ns of settling and costs under 0.1 dB of noise
+figure.
+
+2.12 Common-mode mu counted the chip's ground bounce
+=====================================================
+
+With the extracted core the common-mode two-port fell to μ = 0.89 at
+30 GHz (stability bench, ss_hot), with 8 dB of common-mode gain there. The
+termination of port 2 returns to the on-chip ground, but its voltage was
+taken against board ground, so the bounce of the on-chip ground on its
+1 nH coil, 12 dB above the input at 30 GHz, counted as output signal. Each
+port's voltage is now taken against its own return. The common-mode gain at
+30 GHz is then -21.6 dB and μ 1.17 (ss_hot). Before the cause was found, a
+shunt cap_cmim at ladder node 1 was removed, which the ladder does without.
+
+2.13 CI time on the extracted core
+==================================
+
+The first signoff run with every drawn cell extracted took 15 minutes for
+signoff/lna.toml alone, most of it in about a hundred trim searches. The
+search transient was cut from 2.77 to 2.01 ns and the bracket is narrowed
+by interpolation in the log of the bias current, so a search takes four
+transients instead of six. The crossings' margin rows run without mismatch
+in CI and with 8 samples in make crossings.

@@ -1,83 +1,103 @@
-Input ladder tolerance
+.. ----------------------------------------------------------------------------
+.. ladder_tolerance.rst    Input ladder synthesis, refinement and tolerance
+.. ----------------------------------------------------------------------------
+
+======================
+1 Input ladder
 ======================
 
-1 Design
---------
+1.1 Design
+==========
 
 The input ladder lna_match is a second-order 0.5 dB Chebyshev bandpass with a
 6.8 to 9.0 GHz ripple band, coupled by capacitive admittance inverters
 (Benamor et al., "A Fully Differential 7.2-8.5GHz LNA for a Self Synchronized
-and Duty-Cycled UWB OOK Receiver", IEEE ICUWB 2015, section III.A). The gate
-capacitance of Mn1/Mn2 is the last inverter and ωT·Ls is the termination.
-Every ladder capacitor is cap_cmim and the coils are fixed, so the cap_cmim
-corner shifts the band by about ±5%. Resonator 1 is all cap_cmim and about
-60% of the gate resonator is cap_cmim, so both resonators move in the same
-direction.
+and Duty-Cycled UWB OOK Receiver", IEEE ICUWB 2015, section III.A). The
+first resonator is a Q 15 coil to ground on each side, the second is the
+gate node of Mn1/Mn2 with a differential Q 15 coil, and the gate's series
+impedance (Cgs with ωT·Ls) terminates it. Every capacitor is cap_cmim, so
+the cap_cmim corner moves both resonators together.
 
-2 Testbench
------------
+1.2 Synthesis
+=============
 
-The testbench benches/ladder_tolerance.sp drives the ladder from the 100 ohm
-differential source and terminates each gate in a fixed fit of the
-sg13_lv_nmos w=40u l=0.13u ng=20 gate at 1.2 mA (tt, 27 C). The fit matches
-the transistor input to within 0.1% from 6.5 to 9.5 GHz and is given below.
+The prototype values are g1 = 1.4029, g2 = 0.7071 and g3 = 1.9841. Over the
+ripple band (centre 7.823 GHz, fractional bandwidth 0.281) they give an
+external Q of 4.989 at both ends and a coupling of 0.2824 between the
+resonators.
 
-==========================  =========  ==========================================
-Element                     Value      Note
-==========================  =========  ==========================================
-Series gate capacitance     27.4 fF    Cgs, scaled in the sweep
-Shunt gate capacitance      21.9 fF    Cgd and Cgb, scaled with Cgs
-Series resistance           315 ohm    ωT·Ls without Ls, held fixed
-Degeneration coil           0.7 nH     The cell's own ind_q15
-==========================  =========  ==========================================
+The termination is measured, not fitted. The gate_impedance bench drives
+the extracted stage 1 differentially at its gates, with its Rb1 feed, its
+degeneration coils, the nominal bias of 45.5 uA per replica and the whole
+signal path behind it. At tt it gives 93.1 - j241.5 ohm a side at the
+centre frequency, which is 719 ohm in parallel with 73.3 fF. Its Q of 2.6
+lies well below the external Q of 5.0, so resonator 2 has room for the
+inverter capacitance and a positive shunt capacitor. The first cut's
+figure of 4.3 came from a fitted stand-in of a single 40 um device rather
+than from the pair in its circuit, and it wrongly left the synthesis with
+negative capacitors.
 
-Every cap_cmim and cparasitic is scaled through the kit's cap_carea and
-cap_cpara, and the gate capacitance through a deck parameter. S11 is
-20·log10|(Zin - 100)/(Zin + 100)| with Zin = v(rfp,rfn)/i(port), taken from
-7.2 to 8.5 GHz in 10 MHz steps. The deck runs outside CI, with the kit's
-.spiceinit in its working folder because rppd needs the r3_cmc model::
+The resonator 2 capacitance follows from the external Q and the parallel
+resistance, the inverter C12 from the coupling and the impedance level of
+resonator 1 (set by choosing C12 = 50 fF), and C01 from the source's 50 ohm
+a side. The lossless synthesis and its refinement are listed in the
+following table, per side in differential mode.
 
-    make ladder
+=================  ==============  ==============  ==================
+Element            Synthesis       Refined         Drawn in lna_match
+=================  ==============  ==============  ==================
+C01                142.7 fF        205.4 fF        11.65 um square
+L1                 1.862 nH        1.887 nH        1.887 nH
+C1 (node 1)        41.2 fF         none            none
+C12                50.0 fF         55.7 fF         6.04 um square
+L2 (differential)  5.867 nH        5.433 nH        5.433 nH
+C2 (gate node)     13.8 fF         19.5 fF         3.55 um square
+=================  ==============  ==============  ==================
 
-3 Results
----------
+The lossless synthesis reaches only -7.9 dB at ff_cold, because it ignores
+the coil loss and the termination's frequency dependence. The refinement
+minimises the worst S11 from 7.2 to 8.5 GHz over the four corners, each with
+its own measured termination and cap_cmim scale, with the Q 15 coils and the
+wire loads of the cell. Node 1 is held without a shunt capacitor, and L1
+takes up the difference. A refinement with one gave the same S11 with a
+23 fF cap_cmim there.
 
-The worst in-band S11 for each pair of cap_cmim and Cgs offsets is given in
-the following table, in dB (make ladder, 2026-12-21).
+1.3 Tolerance
+=============
+
+The table below gives the worst in-band S11 of the refined ladder on the tt
+termination, with every cap_cmim scaled against the gate capacitance. A
+larger gate capacitance is modelled as a smaller reactance of the whole
+termination, which holds while the termination is mostly capacitive.
 
 =================  ===========  ===========  ===========
 cap_cmim offset    Cgs -4%      Cgs 0        Cgs +4%
 =================  ===========  ===========  ===========
--10%               -11.9        -12.7        -13.5
-0                  -11.1        -11.8        -12.4
-+10%               -10.4        -10.4        -10.2
+-10%               -17.4        -17.3        -16.8
+0                  -18.8        -21.1        -20.1
++10%               -16.3        -17.0        -15.6
 =================  ===========  ===========  ===========
 
-The worst case is -10.2 dB at +10% cap_cmim and +4% Cgs, at 8.5 GHz, which
-leaves 4.2 dB to the specification's -6 dB limit and meets the -8.5 dB
-stretch row. The nominal entry equals the transistor stand-in at tt
-(-11.8 dB). With the stand-in transistors at their corners the worst in-band
-S11 is -11.8 dB at tt, -10.2 dB at ss_hot, -10.7 dB at ss_cold and -13.9 dB
-at ff_cold (the stand-in testbench used while the ladder was designed, which
-is not kept in the repository). The high cap_cmim side is the weak one because the upper band edge
-then falls outside the shifted ripple band.
+The worst entry, -15.6 dB, leaves 9.6 dB to the specification's -6 dB limit
+and 7.1 dB to the -8.5 dB stretch row. All figures of sections 1.2 and 1.3
+come from make ladder of 2026-12-21 on the extracted stage 1::
 
-4 Whole LNA
------------
+    make ladder
 
-The final input pair (39 um in 26 fingers, under its cascode) shows more gate
-capacitance than the 40 um stand-in with its drain held, so the ladder ends
-less well matched in the whole LNA. There, at the code that the trim picks,
-the worst in-band S11 is -10.7 dB at tt, -9.0 dB at ss_hot, -8.8 dB at
-ss_cold and -12.3 dB at ff_cold (match bench, signoff run of 2026-12-21,
-schematic). The ss corners now sit closest to the -8.5 dB stretch row. The
-curves of doc/curves.png (make plots, 2026-12-21) show why: the reflection
-zero lies at 6.6 to 6.8 GHz, below the band, so S11 rises towards 8.5 GHz. A
-retune of the gate resonator to the final pair would centre it.
+1.4 Whole LNA
+=============
 
-5 Limits of this testbench
---------------------------
+On the whole LNA, with every drawn cell extracted and the code that the trim
+picks at each corner, the worst in-band S11 is -21.1 dB at tt, -16.9 dB at
+ss_hot, -16.8 dB at ss_cold and -16.8 dB at ff_cold (match bench, signoff
+sim of 2026-12-21). These agree with the refinement within 0.2 dB, and both
+reflection zeros lie inside the band at every corner (doc/curves.png).
 
-The termination is a linear fit of the stand-in and its resistance is held
-fixed. It has not been refitted to the final input pair. A change of gm with
-the trim code moves ωT·Ls, which this testbench does not cover.
+1.5 Limits of the method
+========================
+
+The ladder model takes cap_cmim as its area and perimeter capacitance with
+no series resistance, and scales every cap_cmim and wire load of the cell
+together. The termination is measured at the nominal bias of 45.5 uA. The
+trim moves the bias by up to a factor of 2.25 and with it ωT·Ls, which the
+refinement does not cover. The match bench at the picked code does.
