@@ -116,23 +116,22 @@ mc: venv layout
 	    --out build/mc/sweep_$$corner || exit 1; \
 	done 2>&1 | tee build/mc.log
 
-# Crossings of the specification's ranges that the corners leave out. Slow
-# and cold is the corner ss_cold. Each is a corner with conditions moved.
-CROSS_FF_HOT := --corner ff_cold --at vdd=1.08 --at temp=85
-CROSS_SS_BCS := --corner ss_hot --at rsh_rppd=234 --at cap_carea=1.35e-15 --at cap_cpara=0.9
-CROSS_FF_WCS := --corner ff_cold --at rsh_rppd=286 --at cap_carea=1.65e-15 --at cap_cpara=1.1
-CROSS_RUNS   := "$(CONFIG) gain match settle" "$(CONFIG) trim --samples 8" \
-                "signoff/lna_stage1.toml stage1_ratio" "signoff/lna_stage2.toml stage2_ratio" \
-                "signoff/lna_switch.toml switch_rise" "signoff/lna_trim_dac.toml dac_code5"
+# Crossings of the specification's ranges that the corners leave out, from
+# benches/crossings/corners.toml. Every run goes to its end, and one that
+# fails or misses a row fails the target afterwards.
+CROSSINGS    := ff_hot,ss_bcs,ff_wcs
+CROSS_RUNS   := "lna gain match settle" "lna trim --samples 8" "lna_stage1 stage1_ratio" \
+                "lna_stage2 stage2_ratio" "lna_switch switch_rise" "lna_trim_dac dac_code5"
 
 crossings: venv layout
 	rm -rf build/crossings
-	index=0; for crossing in "$(CROSS_FF_HOT)" "$(CROSS_SS_BCS)" "$(CROSS_FF_WCS)"; do \
-	  for run in $(CROSS_RUNS); do \
-	    index=$$((index + 1)); echo "== $$run $$crossing"; \
-	    signoff sim $$run $$crossing -j $(JOBS) --out build/crossings/$$index || exit 1; \
-	  done; \
-	done 2>&1 | tee build/crossings.log
+	index=0; for run in $(CROSS_RUNS); do \
+	  set -- $$run; config=$$1; shift; index=$$((index + 1)); \
+	  echo "== $$config $$* at $(CROSSINGS)"; \
+	  signoff sim benches/crossings/$$config.toml $$* --corner $(CROSSINGS) -j $(JOBS) \
+	    --out build/crossings/$$index || echo "== failed: $$config $$*"; \
+	done 2>&1 | tee build/crossings.log; \
+	! grep -q "^== failed\|missed on\|missed:\|not measured" build/crossings.log
 
 # datasheet curves, doc/curves.png
 plots: venv layout

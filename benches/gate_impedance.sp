@@ -7,15 +7,15 @@ UWB LNA input pair impedance, the termination of the ladder
 * signal path. A differential current into g1p/g1n gives the impedance per
 * side that the ladder must terminate in.
 
-.param ibias = 45.5u
+.param ibias = 45u
 .param ls    = 0.7n
 
 * supply, control and bias
 Vdd     vdd   0     {vdd}
 Ib1     vdd   vb1   {ibias}
 Ib2     vdd   vb2   {ibias}
-XCb1    vb1   0     cap_cmim  w=15u  l=15u
-XCb2    vb2   0     cap_cmim  w=15u  l=15u
+XCb1    vb1   0     cap_cmim  w=37u  l=37u
+XCb2    vb2   0     cap_cmim  w=37u  l=37u
 
 * gate bias feed and degeneration, as in the ladder cell
 xrb1p   vb1   g1p   0  rppd  w=1u  l=23u

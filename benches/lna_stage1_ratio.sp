@@ -17,13 +17,13 @@ Lgnd     vssi       0          1n
 * Bias feed
 * ----------------------------------------------------------------------------
 
-* Seventeen of the trim DAC's self-cascode units on each side, as at
+* Eighteen of the trim DAC's self-cascode units on each side, as at
 * code 5, so vb1 sees the DAC's own output device at its own density.
-Iref     pbias      vssi       45.3u
-XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=17
-XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
-XT_OUT   out_mid    pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=17
-XC_OUT   ib1        pbias      out_mid    vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
+Iref     pbias      vssi       45u
+XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
+XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
+XT_OUT   out_mid    pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
+XC_OUT   ib1        pbias      out_mid    vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
 Vib1     ib1        vb1        0
 
 * Rb1 of the input ladder

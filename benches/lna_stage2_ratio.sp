@@ -17,13 +17,13 @@ Lgnd     vssi       0          1n
 * Bias feed
 * ----------------------------------------------------------------------------
 
-* The trim DAC's output at code 5 is 17 self-cascode units of 2.67 uA. The
+* The trim DAC's output at code 5 is 18 self-cascode units of 2.5 uA. The
 * same devices, merged, drive vb2 here with the DAC's own output impedance.
-Iref     pbias      vssi       45.3u
-XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=17
-XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
-XT_OUT   out_mid    pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=17
-XC_OUT   ib2        pbias      out_mid    vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
+Iref     pbias      vssi       45u
+XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
+XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
+XT_OUT   out_mid    pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
+XC_OUT   ib2        pbias      out_mid    vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
 Vib2     ib2        vb2        0
 
 * Rb2 and the bias bypass of the stage 1 tank

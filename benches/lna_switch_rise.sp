@@ -24,15 +24,15 @@ Rctrl    vctrl_s    vctrl      100
 * Bias feeds
 * ----------------------------------------------------------------------------
 
-* The trim DAC's output at code 5 is 17 self-cascode units of 2.67 uA on
+* The trim DAC's output at code 5 is 18 self-cascode units of 2.5 uA on
 * each side. The same devices, merged, drive vb1 and vb2.
-Iref     pbias      vssi       45.3u
-XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=17
-XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
-XT_OUT1  out1_mid   pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=17
-XC_OUT1  vb1        pbias      out1_mid   vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
-XT_OUT2  out2_mid   pbias      vddi       vddi  sg13_lv_pmos  w=68u  l=2u   ng=17
-XC_OUT2  vb2        pbias      out2_mid   vddi  sg13_lv_pmos  w=272u l=0.5u ng=17
+Iref     pbias      vssi       45u
+XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
+XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
+XT_OUT1  out1_mid   pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
+XC_OUT1  vb1        pbias      out1_mid   vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
+XT_OUT2  out2_mid   pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
+XC_OUT2  vb2        pbias      out2_mid   vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
 
 * gate feeds and bypass as in the ladder and the stage 1 tank
 XRB1P    vb1        g1p        vssi  rppd      w=1u   l=23u

@@ -37,7 +37,7 @@ xmb2     rd2        ib2        vssi       vssi  sg13_lv_nmos  w=1.5u l=0.13u ng=
 
 .control
 op
-let itarget = 45.5e-6
+let itarget = 45e-6
 let current1 = @n.xmbc1.nsg13_lv_nmos[ids]
 let current2 = @n.xmbc2.nsg13_lv_nmos[ids]
 let error1 = 100 * abs(current1 / itarget - 1)

@@ -23,10 +23,12 @@ XRb2p  vb2   g2p   vss  rppd  w=2u  l=2.5u
 XRb2n  vb2   g2n   vss  rppd  w=2u  l=2.5u
 
 * ------------------------------------------------------------------ bias bypass
-* 340 fF each. A larger bypass slows the recovery of the replica node
-* after the turn-on kick, since the replica drives it with only 1/gm.
-XCb1   vb1   vss   cap_cmim  w=15u  l=15u
-XCb2   vb2   vss   cap_cmim  w=15u  l=15u
+* 2.1 pF each. The turn-on kick and the package ring reach vb1 and vb2
+* through Rb1, Rb2 and the junctions of the DAC's output devices to vdd,
+* and 340 fF left the envelope 10% high 5 ns after the edge at ff with wcs
+* passives.
+XCb1   vb1   vss   cap_cmim  w=37u  l=37u
+XCb2   vb2   vss   cap_cmim  w=37u  l=37u
 
 * ------------------------------------------------------------------ wire loads
 XCwd1p d1p   vss   cparasitic  c=5f

@@ -7,9 +7,14 @@
 # ----------------------------------------------------------------------------
 
 # units on each output as in the schematic, bit 3 first
-set base_units    12
+set base_units    13
 set bit_units     {8 4 2 1}
 set diode_units   2
+
+# the reference diode has N0 + 3 fingers and gives 4 of them to the mirror,
+# which keeps about 45 uA at code 5
+set reference_fingers [expr {$base_units + 3}]
+set mirror_fingers    4
 set array_columns 8
 
 namespace eval dac {
@@ -154,7 +159,7 @@ set low_x      3.0
 set low_y      1.0
 set high_x     3.0
 set high_y     22.0
-set switch_x   45.0
+set switch_x   47.0
 set switch_y   0.1
 set array_x    1.0
 set array_y    32.0
@@ -321,7 +326,7 @@ set last_row  [expr {$array_y + $array_rows * $row_pitch}]
 # Reference and mirror, cascode devices
 # ----------------------------------------------------------------------------
 
-# XN_REF_HIGH (15 fingers) and XN_MIRROR_HIGH (4) interleaved in one row
+# XN_REF_HIGH and XN_MIRROR_HIGH interleaved in one row
 set high_device {w 8 l 1 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 set high_pitch  1.9
 array set high_track {
@@ -330,7 +335,8 @@ array set high_track {
     pbias      4.8
     iref       7.5
 }
-set reference_plan [lindex [dac::centroid {ref 15 mirror 4} 19] 0]
+set reference_plan [lindex [dac::centroid [list ref $reference_fingers mirror $mirror_fingers] \
+    [expr {$reference_fingers + $mirror_fingers}]] 0]
 puts "high: $reference_plan"
 set high_devices [concat {""} $reference_plan {""}]
 
@@ -375,9 +381,10 @@ foreach name $high_devices {
 # gate line over the active fingers, tracks and substrate tie
 dac::rect metal2 [expr {$high_x + $high_pitch}] [expr {$gate_y - 0.15}] \
                  [expr {$high_x + ($high_count - 2) * $high_pitch + 1.68}] [expr {$gate_y + 0.15}]
+set track_end [expr {max([dict get $bus_x pbias] + 0.3, $high_x + ($high_count - 2) * $high_pitch + 1.68)}]
 foreach net [array names high_track] {
     set y [expr {$high_y + $high_track($net)}]
-    dac::rect metal3 0.9 [expr {$y - 0.15}] [expr {[dict get $bus_x pbias] + 0.3}] [expr {$y + 0.15}]
+    dac::rect metal3 0.9 [expr {$y - 0.15}] $track_end [expr {$y + 0.15}]
 }
 dac::tap p [expr {$high_x - 0.5}] [expr {$high_y - 0.5}] [expr {$high_right + 0.3}] [expr {$high_y - 0.2}]
 
@@ -385,13 +392,13 @@ dac::tap p [expr {$high_x - 0.5}] [expr {$high_y - 0.5}] [expr {$high_right + 0.
 # Reference and mirror, rail devices
 # ----------------------------------------------------------------------------
 
-# XN_REF_LOW (15 fingers) and XN_MIRROR_LOW (4) in common centroid over a
+# XN_REF_LOW and XN_MIRROR_LOW in common centroid over a
 # grid of three columns, with a row of dummies above and below
 set low_device  {w 1 l 8 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 set low_columns 3
 set low_pitch_x 11.0
 set low_pitch_y 1.8
-set low_plan    [dac::centroid {ref 15 mirror 4} $low_columns]
+set low_plan    [dac::centroid [list ref $reference_fingers mirror $mirror_fingers] $low_columns]
 set low_rows    [expr {[llength $low_plan] + 2}]
 foreach line [lreverse $low_plan] {
     puts "low: $line"
