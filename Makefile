@@ -92,7 +92,7 @@ ladder: venv layout
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) gate_impedance --corner $$corner --out build/ladder/$$corner || exit 1; \
 	done
-	$(PYTHON) -m goslna.ladder $(LADDER_C12_FF) \
+	$(PYTHON) -m goslna.ladder circuits/lna_match.spice $(LADDER_C12_FF) \
 	  $(foreach corner,$(CORNERS),$(corner)=build/ladder/$(corner)/spec/gate_impedance/$(corner)/gate_impedance.txt) \
 	  > build/ladder/ladder.log || { cat build/ladder/ladder.log; exit 1; }
 	cat build/ladder/ladder.log

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -150,6 +151,46 @@ def s11_db(frequency, termination, ladder, cap_scale=1.0, source=SOURCE_OHM):
     return 20 * np.log10(np.abs((impedance - source) / (impedance + source)))
 
 
+INSTANCE = re.compile(r"^\s*(x\w+)\s+\S+\s+\S+\s+(cap_cmim|ind_q15)\s+(.*?)\s*(;.*)?$",
+                      re.IGNORECASE)
+VALUE = re.compile(r"(\w+)\s*=\s*([0-9.]+)([unp]?)", re.IGNORECASE)
+SCALE = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "": 1.0}
+DRAWN = {"c01": "xc01p", "l1": "xl1p", "c1": "xc1p", "c12": "xc12p", "l2": "xl2", "c2": "xc2p"}
+
+
+def cmim_capacitance(width_um, length_um):
+    return CMIM_AREA * width_um * length_um + CMIM_PERIMETER * 2 * (width_um + length_um)
+
+
+def drawn_ladder(path):
+    """The ladder that lna_match.spice holds; a part it leaves out is zero."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LadderError(f"cannot read {path}: {error}") from error
+    parts = {}
+    for line in lines:
+        match = INSTANCE.match(line)
+        if not match:
+            continue
+        name, model, rest = match.group(1).lower(), match.group(2).lower(), match.group(3)
+        values = {key.lower(): float(number) * SCALE[unit.lower()]
+                  for key, number, unit in VALUE.findall(rest)}
+        if model == "cap_cmim":
+            if "w" not in values or "l" not in values:
+                raise LadderError(f"{name} in {path} has no w and l")
+            parts[name] = cmim_capacitance(values["w"] * 1e6, values["l"] * 1e6)
+        else:
+            if "l" not in values:
+                raise LadderError(f"{name} in {path} has no l")
+            parts[name] = values["l"]
+    required = [instance for element, instance in DRAWN.items() if element != "c1"]
+    absent = [instance for instance in required if instance not in parts]
+    if absent:
+        raise LadderError(f"{path} has no " + ", ".join(absent))
+    return Ladder(**{element: parts.get(instance, 0.0) for element, instance in DRAWN.items()})
+
+
 def read_termination(path):
     """Gate impedance per side written by the gate_impedance bench."""
     frequency, blocks = read_wrdata(path, ["r", "x"], 2, 16)
@@ -246,14 +287,15 @@ def refine(cases, start, held=(), iterations=4000):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    """python3 -m goslna.ladder C12_FF CORNER=TABLE [CORNER=TABLE ...]"""
-    if len(argv) < 3:
+    """python3 -m goslna.ladder CELL C12_FF CORNER=TABLE [CORNER=TABLE ...]"""
+    if len(argv) < 4:
         print(main.__doc__, file=sys.stderr)
         return 2
     try:
-        c12 = float(argv[1]) * 1e-15
+        drawn = drawn_ladder(argv[1])
+        c12 = float(argv[2]) * 1e-15
         cases = []
-        for item in argv[2:]:
+        for item in argv[3:]:
             name, _, path = item.partition("=")
             if name not in CAP_SCALE or not path:
                 raise LadderError(f"expected CORNER=TABLE with a corner of {sorted(CAP_SCALE)}: {item}")
@@ -298,8 +340,13 @@ def main(argv):
     for case in cases:
         value, _ = worst_s11([case], refined)
         print(f"refined worst S11 {value:.2f} dB at {case[0]}")
-    print("tolerance at tt, worst in-band S11 (dB): cap_cmim scale, gate capacitance scale")
-    for (cap_scale, gate_scale), value in tolerance(frequency, termination, refined).items():
+
+    print(f"drawn: {drawn.describe()}")
+    for case in cases:
+        value, _ = worst_s11([case], drawn)
+        print(f"drawn worst S11 {value:.2f} dB at {case[0]}")
+    print("drawn tolerance at tt, worst in-band S11 (dB): cap_cmim scale, gate capacitance scale")
+    for (cap_scale, gate_scale), value in tolerance(frequency, termination, drawn).items():
         print(f"RESULT {cap_scale:.2f} {gate_scale:.2f} {value:.2f}")
     return 0
 

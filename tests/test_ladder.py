@@ -88,8 +88,10 @@ def test_command_needs_the_typical_corner(tmp_path):
     table = tmp_path / "gate.txt"
     columns = [FREQUENCY, np.full(FREQUENCY.shape, 110.0), FREQUENCY, np.full(FREQUENCY.shape, -280.0)]
     np.savetxt(table, np.column_stack(columns))
-    assert ladder.main(["ladder", "50", f"ss_hot={table}"]) == 1
-    assert ladder.main(["ladder", "50", f"nocorner={table}"]) == 1
+    cell = Path(__file__).parent.parent / "circuits" / "lna_match.spice"
+    assert ladder.main(["ladder", str(cell), "50", f"ss_hot={table}"]) == 1
+    assert ladder.main(["ladder", str(cell), "50", f"nocorner={table}"]) == 1
+    assert ladder.main(["ladder", str(cell), "50", f"tt={table}"]) == 0
 
 
 def test_tolerance_of_a_through_follows_the_load():
@@ -115,3 +117,29 @@ def test_refinement_improves_and_keeps_held_elements():
     refined, worst = ladder.refine(cases, start, held=("c1",), iterations=300)
     assert refined.c1 == 0.0
     assert worst <= ladder.worst_s11(cases, start)[0]
+
+
+def test_drawn_ladder_is_read_from_its_cell(tmp_path):
+    cell = tmp_path / "match.spice"
+    cell.write_text("""* test cell
+xc01p   rfp   n1p   cap_cmim  w=10u  l=10u   ; comment
+xl1p    n1p   vss   ind_q15   l=1.5n
+xc12p   n1p   g1p   cap_cmim  w=5u   l=5u
+xl2     g1p   g1n   ind_q15   l=6n
+xc2p    g1p   vss   cap_cmim  w=2u   l=3u
+""")
+    drawn = ladder.drawn_ladder(cell)
+    assert drawn.c01 == pytest.approx(150e-15 + 40e-18 * 40)
+    assert drawn.l1 == pytest.approx(1.5e-9)
+    assert drawn.c1 == 0.0
+    assert drawn.c2 == pytest.approx(9e-15 + 40e-18 * 10)
+    assert drawn.l2 == pytest.approx(6e-9)
+
+
+def test_drawn_ladder_missing_a_part_fails(tmp_path):
+    cell = tmp_path / "match.spice"
+    cell.write_text("xc01p rfp n1p cap_cmim w=10u l=10u\n")
+    with pytest.raises(ladder.LadderError, match="xl1p"):
+        ladder.drawn_ladder(cell)
+    with pytest.raises(ladder.LadderError):
+        ladder.drawn_ladder(tmp_path / "absent.spice")
