@@ -10,7 +10,7 @@ import numpy as np
 from . import spice, tone, trim, twoport
 
 # Code that the typical corner picks without mismatch (trim bench, tt seedless)
-NOMINAL_CODE = 5
+NOMINAL_CODE = 6
 
 EDGE_NS = 1.05
 FINAL_WINDOW_NS = (20.0, 30.0)
