@@ -163,8 +163,8 @@ extracted netlists.
      - Stage 2 moved to 1.5 um fingers, out of velocity saturation, which
        lifts the trim range at ss from 5.5 to 7.2 dB. A quarter of the tank
        2 load is a PMOS in deep triode, which does not follow the rppd
-       corner. The nominal code is 5, and the crossings pick codes 3 to 12
-       over 8 samples.
+       corner. The DAC's base grows from 12 to 13 units, so the largest step
+       stays under 1 dB over mismatch. The typical corner picks code 6.
      - Rows trim_margin at every corner (8 samples) and trim_margin_ff_hot,
        trim_margin_ss_bcs and trim_margin_ff_wcs at the crossings; make
        crossings with 8 samples.

@@ -204,3 +204,24 @@ search transient was cut from 2.77 to 2.01 ns and the bracket is narrowed
 by interpolation in the log of the bias current, so a search takes four
 transients instead of six. The crossings' margin rows run without mismatch
 in CI and with 8 samples in make crossings.
+
+2.14 Largest trim step above 1 dB under mismatch
+================================================
+
+With the stage 2 pair out of velocity saturation, the gain rose with bias
+current by up to 1.2 dB per dB at the lowest codes, and the 16-code sweep
+of make mc gave a largest step of 1.006 dB in one of four mismatch samples
+at tt (0.93 dB without mismatch). The DAC's base went from 12 to 13 units
+on each output, with the reference diode at 16 fingers so that code 5 still
+gives 45 uA. The largest step without mismatch is then 0.86 dB at tt.
+
+2.15 Settling at fast transistors with slow passives
+====================================================
+
+At ff, 1.32 V and -20 C with rppd and cap_cmim at wcs, the trim picks
+code 3, and the envelope stood 10% high until 5.06 ns after the edge, which
+missed the settling row there (make crossings). vb1 and vb2 themselves
+moved by 6 to 12 mV, driven by the turn-on kick through Rb1 and by the
+package ring through the junctions of the DAC's output devices to vdd, and
+recovered over about 4 ns. The bias bypass capacitors grew from 340 fF to
+2.1 pF each, which gives 1.9 ns there.
