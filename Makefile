@@ -142,7 +142,7 @@ plots: venv layout
 	  mkdir -p build/curves/$$corner; \
 	  cp build/signoff/lna.sim.curves/spec/curves/$$corner/curves_*.txt build/curves/$$corner/; \
 	done
-	$(PYTHON) -m goslna.plots build/curves doc/curves.png "make plots, $$(date +%F)"
+	$(PYTHON) -m goslna.plots build/curves doc/curves.png "drawn cells extracted, make plots, $$(date +%F)"
 
 clean:
 	rm -rf build

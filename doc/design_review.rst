@@ -154,7 +154,7 @@ extracted netlists.
        (goslna.ladder). The termination's Q is 2.6, below the prototype's
        5.0, so the synthesis needs no change of Ls or pair. Tank 1 is tuned
        above the band centre. S11 is -16.8 dB or better at every corner.
-     - Rows match and gain at every corner; make ladder (doc/ladder_tolerance.rst).
+     - Rows match and gain at every corner; make ladder (Input ladder, sections 1.2 and 1.3).
    * - FC-2
      - At ss with rppd and cap_cmim at bcs the search picked code 15, and
        at ff with them at wcs code 1, so the trim range was used up at the
@@ -185,7 +185,7 @@ extracted netlists.
      - One 1.5 um finger, the finger of the new stage 2 pair, at the same
        45 uA. The off current is unchanged. Two fingers would add 45 uA of
        off current (52 uW of average power) for a σ smaller by √2.
-     - make mc (doc/monte_carlo.rst); row trim with 8 samples.
+     - make mc (Trim under mismatch, section 1.2); row trim with 8 samples.
    * - FC-5
      - The README named only "the tools of the chip machine".
      - minor

@@ -36,7 +36,7 @@ def draw(curves, output, run):
         axis.grid(True, linewidth=0.3)
     axes[0].legend(ncol=4, fontsize=8, loc="lower center")
     axes[-1].set_xlabel("Frequency (GHz)")
-    axes[0].set_title(f"UWB LNA at the picked trim code, schematic ({run})", fontsize=9)
+    axes[0].set_title(f"UWB LNA at the picked trim code ({run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90,
                    metadata={"Description": "Written by make plots (goslna/plots.py) "

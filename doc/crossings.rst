@@ -1,0 +1,80 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst    Blocks at the crossings of the specification's ranges
+.. ----------------------------------------------------------------------------
+
+==============
+1 Crossings
+==============
+
+1.1 Conditions
+==============
+
+The four corners of the specification's limits pair slow transistors with
+low supply and slow passives, and fast transistors with high supply, cold
+and fast passives. The crossings below are the remaining combinations that
+the specification's ranges allow. Slow and cold is the corner ss_cold
+itself, so it is not repeated.
+
+=========  =======  ======  ======  ================  ===================================
+Crossing   Process  Supply  Temp.   rppd, cap_cmim    Case
+=========  =======  ======  ======  ================  ===================================
+ff_hot     ff       1.08 V  85 C    bcs               Fast and hot at low supply
+ss_bcs     ss       1.08 V  85 C    bcs               Slow transistors, fast passives
+ff_wcs     ff       1.32 V  -20 C   wcs               Fast transistors, slow passives
+=========  =======  ======  ======  ================  ===================================
+
+They are corners of benches/crossings/corners.toml, which each configuration
+in benches/crossings adds to one configuration of signoff/. The run is::
+
+    make crossings
+
+It simulates the shortest bench of each block on the extracted core: gain,
+match and settling of the whole LNA for the ladder, the tanks and the
+switch's effect on turn-on, the trim bench with 8 fixed-seed mismatch
+samples for the trim, and each drawn cell's own row.
+
+1.2 Results
+===========
+
+Every row holds at every crossing (make crossings of 2026-12-22, extracted
+core). The table below gives the figures, at the code that the trim picks
+without mismatch.
+
+=============================  ==========  ==========  ==========  ============
+Figure                         ff_hot      ss_bcs      ff_wcs      Limit
+=============================  ==========  ==========  ==========  ============
+Picked code                    11          11          3           1 to 14
+Picked code, 8 samples         10 to 12    11 to 13    3 to 5      1 to 14
+Trim offset, 8 samples (dB)    -0.18 to    -0.04 to    -0.21 to    -1 to +1
+                               +0.13       +0.15       +0.28
+Largest trim step (dB)         0.85        0.83        0.80        at most 1
+Trim range, codes 0-15 (dB)    7.61        6.84        7.53        none
+gain.gain_min_db (dB)          27.25       26.79       27.13       at least 24
+match.s11_max_db (dB)          -17.12      -17.64      -16.57      at most -6
+settle.settle_ns (ns)          0.39        0.60        1.86        at most 5
+Stage 1 copy ratio             1.004       0.990       1.020       0.945-1.055
+Stage 2 copy ratio             1.031       1.015       1.050       0.945-1.055
+cas rise (ps)                  60.6        83.3        43.4        at most 150
+DAC error at code 5, 8 samp.   1.57%       1.93%       2.64%       at most 5%
+=============================  ==========  ==========  ==========  ============
+
+The crossing of slow transistors with fast passives picks the highest
+codes, up to 13 over the samples, because both tank loads are then low.
+The crossing of fast transistors with slow passives picks the lowest,
+down to 3. Both leave a code of reach at their end. The stage 2 copy ratio
+is closest to its limit at ff_wcs, where the replica's cascode is in triode
+at 1.32 V.
+
+The case is kept as rows of the project in CI: trim_margin_ff_hot,
+trim_margin_ss_bcs and trim_margin_ff_wcs hold the picked code within 1 to
+14 at each crossing without mismatch.
+
+1.3 Failures met here
+=====================
+
+The first run of make crossings on the extracted core missed the settling
+row at ff_wcs with 5.06 ns. The bias bypass capacitors were enlarged (Design
+failures of the drawn core, section 2.15), and the results above come from
+the run after that change. The cells' own benches could not take the passives' corners
+through `--at` (signoff refuses a parameter that a plain deck never uses),
+which is why the crossings are corners of their own.
