@@ -107,14 +107,16 @@ trim-range: venv layout
 # trim bench with 40 fixed-seed samples, and the 16-code sweep at 4 samples
 MC_SAMPLES ?= 40
 JOBS       ?= 4
+# every run goes to its end, and a missed row fails the target afterwards
 mc: venv layout
 	rm -rf build/mc
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples $(MC_SAMPLES) -j $(JOBS) \
-	    --out build/mc/trim_$$corner || exit 1; \
+	    --out build/mc/trim_$$corner || echo "== failed: trim $$corner"; \
 	  signoff sim $(CONFIG) trim_sweep --corner $$corner --samples 4 -j $(JOBS) \
-	    --out build/mc/sweep_$$corner || exit 1; \
-	done 2>&1 | tee build/mc.log
+	    --out build/mc/sweep_$$corner || echo "== failed: trim_sweep $$corner"; \
+	done 2>&1 | tee build/mc.log; \
+	! grep -q "^== failed\|missed on\|not measured" build/mc.log
 
 # Crossings of the specification's ranges that the corners leave out, from
 # benches/crossings/corners.toml. Every run goes to its end, and one that

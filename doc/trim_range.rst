@@ -10,21 +10,23 @@
 ==========
 
 The trim DAC sources I_bias = I_unit·(N0 + code) into each replica, with
-N0 = 12 and I_unit = 2.67 uA at tt, so code 5 gives 45.5 uA. Both stages
-follow the code. With gain going as I^k, the largest step is at code 0,
-20·k·log10(1 + 1/N0), which is 0.83 dB for k = 1.2 and N0 = 12. The typical
-corner picks code 5, the dB midpoint of the range.
+N0 = 13 and I_unit = 2.5 uA, so code 5 gives 45 uA and code 6, which the
+typical corner picks, 47.5 uA. Both stages follow the code. With gain going
+as I^k, the largest step is at code 0, 20·k·log10(1 + 1/N0), which is
+0.80 dB for k = 1.25, and the range is 20·k·log10(1 + 15/N0), which
+shrinks at the top codes wherever k falls there.
 
 1.2 Testbench
 =============
 
-The trim_range bench of signoff/lna.toml sweeps the 16 codes at the corner
-with the LNA on. At each code it reads the operating-point drain currents of
-the replicas Mb1 and Mb2 and of Mn1 and Mn5, then the 7.9 GHz gain by .ac.
-The exponent k is taken between adjacent codes from the gain step and the
+The trim_range bench of signoff/lna.toml sweeps the 16 codes with the LNA
+on. At each code it reads the operating-point drain currents of the
+replicas Mb1 and Mb2 and of Mn1 and Mn5, then the 7.9 GHz gain by .ac. The
+exponent k is taken between adjacent codes from the gain step and the
 measured replica current step. The replica-to-stage ratio is I(Mn1)/I(Mb1)
 divided by the finger ratio of 26, and I(Mn5)/I(Mb2) divided by 20, at code
-5. No row reads the bench, so CI does not run it. It runs outside CI with::
+6. It reads device currents by their schematic names, so it runs on the
+schematic of every cell, and no row reads it. It runs outside CI with::
 
     make trim-range
 
@@ -32,40 +34,36 @@ divided by the finger ratio of 26, and I(Mn5)/I(Mb2) divided by 20, at code
 ===========
 
 The table below gives the figures without mismatch at each corner (make
-trim-range, 2026-12-21, schematic). Picked is the code that the trim search
-picks there, untrimmed the 7.9 GHz gain at code 5.
+trim-range, 2026-12-22, schematic). Picked is the code that the trim search
+picks on the schematic, untrimmed the 7.9 GHz gain at code 6.
 
 =========  ======  ===========  ===========  ==========  ==========  ==========  ========  ========
 Corner     Picked  k lowest     k highest    Range (dB)  Step (dB)   Untrimmed   Ratio 1   Ratio 2
 =========  ======  ===========  ===========  ==========  ==========  ==========  ========  ========
-tt         5       0.79         1.16         7.03        0.81        28.86       0.993     1.015
-ss_hot     6       0.33         1.07         5.48        0.75        28.03       0.989     1.011
-ss_cold    3       0.38         1.06         5.57        0.74        29.87       0.982     1.007
-ff_cold    4       0.88         1.11         7.07        0.77        28.93       1.019     1.031
+tt         5       0.94         1.25         7.37        0.80        28.81       0.992     1.020
+ss_hot     5       0.63         1.20         6.42        0.77        28.73       0.988     1.014
+ss_cold    2       0.65         1.16         6.35        0.75        30.52       0.981     1.009
+ff_cold    6       0.97         1.17         7.15        0.75        28.24       1.015     1.046
 =========  ======  ===========  ===========  ==========  ==========  ==========  ========  ========
 
-With 8 fixed-seed mismatch samples at each corner, the untrimmed gain spans
-27.76 to 30.83 dB over all four corners, against a range of 4.5 to 7.2 dB
-above code 0 and the -1 to +1 dB trim row. The picked codes span 1 to 7, so
-no sample pins. The sample σ of the replica ratio is 3.0 to 3.7% for stage 1
-and 7.6 to 9.4% for stage 2, whose replica is a single 1 um finger. The σ of
-the untrimmed gain is 0.37 to 0.56 dB per corner.
+With 8 fixed-seed mismatch samples at each corner, the sample σ of the
+replica ratio is 2.9 to 3.6% for stage 1 and 5.2 to 6.3% for stage 2, and
+the largest step is 0.69 to 0.80 dB.
 
 1.4 Findings
 ============
 
-N0 = 12 holds the largest step below 0.95 dB. The highest k measured, 1.18
-in a mismatch sample at tt, gives 20·1.18·log10(13/12) = 0.82 dB at code 0,
-and the largest step seen at any corner or sample is 0.82 dB.
+The low k at the ss corners is found at the top codes and is now 0.63
+rather than the first cut's 0.34, since stage 2 no longer runs into
+velocity saturation there. The range at ss grew from 5.5 to 6.4 dB on the
+schematic and to 6.8 dB on the extracted core (trim bench of the CI run).
 
-The spread before trim is small against the range. The corners move the
-picked code by only 3 codes, because the replicas hold the stage currents
-within 3% and the trim restores gm rather than a fixed current. The low k at
-the ss corners is found at the top codes, where the input pair's drain
-headroom at 1.08 V compresses the gain. It makes the upper steps smaller and
-does not threaten the step row.
+Both replicas are one 1.5 um finger of each device at 1/26 and 1/20 of
+their side's current. The stage 2 replica's ratio σ is about 1.8 times
+stage 1's, against the 3% that the off-current budget assumed. Two fingers
+would cut it by √2 for 45 uA more off current (52 uW of average power), so
+the trim covers it instead (Trim under mismatch, section 1.2).
 
-The stage-2 replica misses the σ of about 3% that the off budget assumed.
-Its mismatch costs gain spread that the trim must cover, about 0.4 dB σ at
-present. A larger replica at the same finger geometry would need more off
-current, so the choice is left to the layout pass.
+On the extracted core the largest step is 0.86 dB at tt without mismatch
+(CI run) and 0.92 dB over four mismatch samples (make mc), against the
+schematic's 0.80 dB.

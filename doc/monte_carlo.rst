@@ -1,0 +1,65 @@
+.. ----------------------------------------------------------------------------
+.. monte_carlo.rst    Trim under mismatch, 40 samples on the extracted core
+.. ----------------------------------------------------------------------------
+
+=======================
+1 Trim under mismatch
+=======================
+
+1.1 Run
+=======
+
+The trim bench runs the trim search with 40 fixed-seed mismatch samples at
+each corner, with every drawn cell extracted. It records the picked code,
+the offset of the trimmed gain from the 28.5 dB target, and the untrimmed
+gain at code 6, the code that the typical corner picks. The trim_sweep
+bench adds the 16-code sweep by .ac at 4 samples, for the largest step and
+the range under mismatch. The run is::
+
+    make mc
+
+The figures below come from make mc of 2026-12-22. The target stopped after
+the trim bench at ss_cold, because a missed row ended it, and the
+ss_cold sweep and both ff_cold benches were run afterwards with the same
+commands. The target now runs every bench to its end and fails afterwards.
+
+1.2 Results
+===========
+
+The table below gives the spread over the samples at each corner.
+
+=========  ============  ==================  ================  =================  ==============
+Corner     Picked code   Offset (dB)         Untrimmed σ (dB)  Largest step (dB)  Range (dB)
+=========  ============  ==================  ================  =================  ==============
+tt         3 to 8        -0.28 to +0.27      0.50              0.82 to 0.92       7.45 to 8.41
+ss_hot     4 to 8        -0.22 to +0.22      0.40              0.79 to 0.90       6.48 to 7.61
+ss_cold    0 to 5        -0.31 to +0.33      0.45              0.75 to 0.87       6.31 to 7.50
+ff_cold    4 to 9        -0.25 to +0.24      0.52              0.76 to 0.85       7.23 to 8.07
+=========  ============  ==================  ================  =================  ==============
+
+Every sample meets the trim row (-1 to +1 dB) with at least 0.67 dB to
+spare, and every step of the sweeps is at most 0.92 dB. The untrimmed gain
+spans 26.79 to 31.69 dB over the 160 samples, against the 24 dB gain row
+at the band edges after trim.
+
+1.3 Misses
+==========
+
+At ss_cold, sample 21 of 40 picks code 0, with the gain at code 0 0.11 dB
+below the target, so the project's row trim_margin (a code of reach at both
+ends) misses there. The 8 samples of CI pick codes 2 to 8 at that corner
+and meet it. The ss_cold corner has the most gain before trim, because the
+stages' gm rises in the cold at a fixed bias current, and the tanks' rppd
+load is at its highest. A lower nominal gain would move the slow and
+fast-passive crossing, which already picks codes up to 13 over 8 samples,
+to the top of the range, so the centre was left where it is.
+
+1.4 Replicas
+============
+
+Each stage's replica is one 1.5 um finger of its pair and of its cascode,
+at 45 uA at code 5. A second finger on the stage 2 replica would lower its
+ratio σ (5.2 to 6.3% on the schematic, Trim range run, section 1.3) by √2
+and add 45 uA of off current, 52 uW of average power at 3% duty. The
+untrimmed σ of 0.40 to 0.52 dB above is well inside the trim range, so one
+finger was kept.
