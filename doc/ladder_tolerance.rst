@@ -91,9 +91,9 @@ come from make ladder of 2026-12-22 on the extracted stage 1::
 =============
 
 On the whole LNA, with every drawn cell extracted and the code that the trim
-picks at each corner, the worst in-band S11 is -21.1 dB at tt, -16.9 dB at
-ss_hot, -16.8 dB at ss_cold and -16.8 dB at ff_cold (match bench, signoff
-sim of 2026-12-21). These agree with the refinement within 0.2 dB. Both
+picks at each corner, the worst in-band S11 is -21.4 dB at tt, -16.9 dB at
+ss_hot, -16.8 dB at ss_cold and -16.8 dB at ff_cold (match bench, CI run of
+2026-12-22). These agree with the model of the drawn ladder within 0.3 dB. Both
 reflection zeros lie in the 6.8 to 9.0 GHz ripple band at every corner, the
 lower at 6.87 GHz (ss corners) to 7.59 GHz (ff_cold) and the upper at 8.06
 to 8.33 GHz (curves bench of make plots, 2026-12-22, extracted core).

@@ -1,51 +1,104 @@
 # goslna UWB receive LNA
 
-goslna's receive LNA is a hard macro for the UWB impulse-radio sensor node on IHP SG13G2. It is a fully differential 7.2 to 8.5 GHz amplifier that drives the on-chip pulse detector (50 fF per side) with at least 24 dB of differential voltage gain. The controller raises Vctrl for 30 ns around each expected OOK pulse, and the LNA draws no drain current for the rest of the 1 us symbol, so that it averages under 400 uW at 1 Mbps. It is built from sg13_lv MOS, cap_cmim and rppd for 1.08 to 1.32 V and -20 to 85 C, and follows the topology of Benamor et al., "A Fully Differential 7.2-8.5GHz LNA for a Self Synchronized and Duty-Cycled UWB OOK Receiver" (IEEE ICUWB 2015), sections III.A to III.C.
+goslna's receive LNA is a hard macro for the UWB impulse-radio sensor node on IHP SG13G2. It is a fully differential 7.2 to 8.5 GHz amplifier that drives the on-chip pulse detector (50 fF per side) with at least 24 dB of differential voltage gain. The controller raises Vctrl for 30 ns around each expected OOK pulse, and the LNA draws no drain current for the rest of the 1 us symbol, so that it averages under 400 uW at 1 Mbps. It is built from sg13_lv MOS, cap_cmim and rppd for 1.08 to 1.32 V and -20 to 85 C, and follows the topology of Benamor et al., "A Fully Differential 7.2-8.5GHz LNA for a Self Synchronized and Duty-Cycled UWB OOK Receiver" (IEEE ICUWB 2015), sections III.A to III.C. The gain stages, the cascode switch and the trim DAC are drawn in Magic from the kit's device generators and simulated from their extraction.
 
 ## 1 Block diagram
 
-The 100 ohm port feeds a second-order 0.5 dB Chebyshev ladder whose resonators are coupled by capacitive admittance inverters. It ends in the inductively degenerated pair Mn1/Mn2, whose ωT·Ls terminates it. Two cascode stages with load coils follow. Power switching drives the cascode gates (net cas) from Vctrl, so the input gates keep their bias and the outputs stay at vdd while off. A 4-bit trim DAC sets the bias of both stages through cascoded replicas.
+The 100 ohm port feeds a second-order 0.5 dB Chebyshev ladder whose resonators are coupled by capacitive admittance inverters. It ends in the inductively degenerated pair Mn1/Mn2, whose ωT·Ls terminates it. Two cascode stages with load coils follow. Power switching drives the cascode gates (net cas) from Vctrl, so the input gates keep their bias and the outputs stay at vdd while off. A 4-bit trim DAC sets the bias of both stages through cascoded replicas, I_bias = 2.5 uA·(13 + code).
 
 ```
-          +----- lna_match -----+   +---- lna_stage1 ----+        +---- lna_stage2 ----+
- rfp ---->| Chebyshev ladder    |-->| Mn1/Mn2  Mn3/Mn4   |--LD1--Cc-->| Mn5/Mn6  Mn7/Mn8 |--LD2--> outp
- rfn ---->| C inverters, Q 15   |-->| (Ls in lna_match)  |  lna_load1 | (lna_load2)      |-------> outn
-          +----------^----------+   +--------^-----------+     |      +--------^---------+
+          +----- lna_match -----+   +---- lna_stage1 ----+            +---- lna_stage2 ----+
+ rfp ---->| Chebyshev ladder    |-->| Mn1/Mn2  Mn3/Mn4   |--LD1--Cc-->| Mn5/Mn6  Mn7/Mn8   |--LD2--> outp
+ rfn ---->| C inverters, Q 15   |-->| replica Mbc1/Mb1   |  lna_load1 | replica Mbc2/Mb2   |-------> outn
+          +----------^----------+   +--------^-----------+     |      +--------^-----------+ lna_load2
                      | vb1 (Rb1)             | cas             | Rb2 from vb2  | cas
  vctrl ------------------------------> lna_switch -------------+---------------+
- iref, trim3..trim0 --> lna_trim_dac --> ib1, ib2 --> replicas Mb1, Mb2 --> vb1, vb2
+ iref, trim3..trim0 --> lna_trim_dac ------------------------> vb1, vb2 (replicas, 2.1 pF bypass)
 ```
+
+The cells below make up the LNA. The drawn ones are simulated from their extraction (capacitance only) in every row.
+
+| Cell | Contents | View | Area |
+|---|---|---|---|
+| lna_match | Ladder (cap_cmim, Q 15 coils), Rb1 feed, degeneration coils | schematic | |
+| lna_stage1 | Mn1/Mn2 in common centroid with dummies, Mn3/Mn4, replica | drawn, extracted | 45.2 x 23.8 um, 1073 um² |
+| lna_load1 | Load coil LD1, coupling cap, Rb2, bias bypass | schematic | |
+| lna_stage2 | Mn5/Mn6 in common centroid with dummies, Mn7/Mn8, replica | drawn, extracted | 29.3 x 13.2 um, 387 um² |
+| lna_load2 | Load coil LD2, rppd and triode PMOS load | schematic | |
+| lna_switch | Two inverters from vctrl to cas | drawn, extracted | 24.3 x 9.4 um, 229 um² |
+| lna_trim_dac | Reference, NMOS mirror, 58 mirror units in common centroid with dummies, bit switches | drawn, extracted | 72.8 x 84.9 um, 6183 um² |
+
+The drawn core is shown below, written by `make layout-plot` (layout/plot.py) from the GDS that `make layout` builds.
+
+![The four drawn cells](doc/layout.png)
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/lna.toml` of 2026-12-21 (the CI run of this landing), on the schematic of every block. No block is drawn yet, so none is extracted. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
+### 2.1 Specification rows
 
-The table below lists every row of the specification and the project's own rows.
+The figures below come from the CI run of this landing on 2026-12-22 (`.ci/run` in a clean clone, which runs `signoff run` on every configuration in signoff/). The four drawn cells are extracted, and the ladder and tanks are schematics with their lumped coils. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| gain | gain.gain_min_db, lowest gain 7.2 to 8.5 GHz | at least 24 dB | 26.91 dB | ss_hot | schematic, CI run 2026-12-21 |
-| noise | noise.nf_max_db, highest NF in the band | at most 8 dB | 4.04 dB | ss_hot | schematic, CI run 2026-12-21 |
-| match | match.s11_max_db, highest S11 in the band | at most -6 dB | -8.76 dB | ss_cold | schematic, CI run 2026-12-21 |
-| settling | settle.settle_ns, envelope within 10% after the Vctrl edge | at most 5 ns | 1.59 ns | ff_cold | schematic, CI run 2026-12-21 |
-| power | power.average_uw, 3% duty at 1 Mbps | at most 400 uW | 294.6 uW | tt | schematic, CI run 2026-12-21 |
-| trim | trim.offset_db, 7.9 GHz gain after trim less 28.5 dB | -1 to +1 dB | -0.29 dB | ss_cold sample 6 | schematic, CI run 2026-12-21 |
-| trim_step | trim.step_max_db, largest step between codes | at most 1 dB | 0.81 dB | tt | schematic, CI run 2026-12-21 |
+| gain | gain.gain_min_db, lowest gain 7.2 to 8.5 GHz | at least 24 dB | 27.03 dB | ss_cold | extracted core, CI run 2026-12-22 |
+| noise | noise.nf_max_db, highest NF in the band | at most 8 dB | 5.07 dB | ss_hot | extracted core, CI run 2026-12-22 |
+| match | match.s11_max_db, highest S11 in the band | at most -6 dB | -16.75 dB | ff_cold | extracted core, CI run 2026-12-22 |
+| settling | settle.settle_ns, envelope within 10% after the Vctrl edge | at most 5 ns | 1.34 ns | ff_cold | extracted core, CI run 2026-12-22 |
+| power | power.average_uw, 3% duty at 1 Mbps | at most 400 uW | 306.7 uW | tt | extracted core, CI run 2026-12-22 |
+| trim | trim.offset_db, 7.9 GHz gain after trim less 28.5 dB | -1 to +1 dB | +0.32 dB | ss_cold sample 7 | extracted core, CI run 2026-12-22 |
+| trim_step | trim.step_max_db, largest step between codes | at most 1 dB | 0.86 dB | tt | extracted core, CI run 2026-12-22 |
 | model | model.error_db, model against transistors at 7.9 GHz | at most 1.5 dB | not measured | | pending: no model yet |
-| function_typical | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.82 dB | tt | schematic, CI run 2026-12-21 |
-| function | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.28 dB | ss_hot | schematic, CI run 2026-12-21 |
-| untrimmed (reported) | trim.untrimmed_db, gain at code 5 before trim | none | 27.63 to 30.70 dB | all corners and samples | schematic, CI run 2026-12-21 |
-| match_stretch | match.s11_max_db | at most -8.5 dB | -8.76 dB | ss_cold | schematic, CI run 2026-12-21 |
-| noise_stretch | noise.nf_max_db | at most 6.5 dB | 4.04 dB | ss_hot | schematic, CI run 2026-12-21 |
-| stability_dm | stability.mu_dm_min, 0.1 to 30 GHz | at least 1 | 1.00001 at 0.1 GHz | ff_cold | schematic, CI run 2026-12-21 |
-| stability_cm | stability.mu_cm_min, common-mode two-port | at least 1 | 1.00001 at 0.1 GHz | ff_cold | schematic, CI run 2026-12-21 |
-| settling_cm_open | settle_open.settle_ns, source common mode open | at most 5 ns | 1.59 ns | ff_cold | schematic, CI run 2026-12-21 |
+| function_typical | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.56 dB | tt | extracted core, CI run 2026-12-22 |
+| function | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.00 dB | ss_cold | extracted core, CI run 2026-12-22 |
+| untrimmed (reported) | trim.untrimmed_db, gain at code 6 before trim | none | 27.26 to 30.84 dB | all corners and samples | extracted core, CI run 2026-12-22 |
+| match_stretch | match.s11_max_db | at most -8.5 dB | -16.75 dB | ff_cold | extracted core, CI run 2026-12-22 |
+| noise_stretch | noise.nf_max_db | at most 6.5 dB | 5.07 dB | ss_hot | extracted core, CI run 2026-12-22 |
 
-The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-21 from the schematic.
+The trim search picks code 6 at tt and ss_hot, 2 at ss_cold and 7 at ff_cold, and codes 2 to 8 over the mismatch samples. The LNA draws 4.53 mA when on and 120.5 uA when off at tt. The model row, the model's own row and the DAC fault that tests it are not built yet and are listed in signoff/pending.
+
+### 2.2 Project rows
+
+The project adds the rows below to the same configuration (CI run of 2026-12-22, extracted core). The trim margins keep a code of reach at both ends, at the corners with 8 mismatch samples and at the crossings of the specification's ranges without mismatch.
+
+| Row | Figure | Limit | Worst | Where |
+|---|---|---|---|---|
+| stability_dm | stability.mu_dm_min, 0.1 to 30 GHz | at least 1 | 1.00001 at 0.1 GHz | all corners |
+| stability_cm | stability.mu_cm_min, common-mode two-port | at least 1 | 1.00001 at 0.1 GHz | all corners |
+| settling_cm_open | settle_open.settle_ns, source common mode open | at most 5 ns | 1.34 ns | ff_cold |
+| trim_margin | trim.picked_code, 8 samples | 1 to 14 | 2 to 8 | ss_cold sample 1 lowest |
+| trim_margin_ff_hot | trim.picked_code, ff at 1.08 V and 85 C | 1 to 14 | 11 | |
+| trim_margin_ss_bcs | trim.picked_code, ss with rppd and cap_cmim at bcs | 1 to 14 | 11 | |
+| trim_margin_ff_wcs | trim.picked_code, ff with rppd and cap_cmim at wcs | 1 to 14 | 3 | |
+
+### 2.3 Drawn cells
+
+Each drawn cell has its own configuration of kind analog with the four corners. The table below gives its row and its checks (CI run of 2026-12-22, extracted cell).
+
+| Cell | Row | Limit | Worst | DRC, LVS | Wiring |
+|---|---|---|---|---|---|
+| lna_stage1 | Replica copy ratio I(Mn1)/(26·I(Mb1)) at 45 uA | 0.945 to 1.055 | 1.020 at ff_cold | zero errors, match | 87.7 fF |
+| lna_stage2 | Replica copy ratio I(Mn5+Mn6)/(40·I(Mb2)) at 45 uA | 0.945 to 1.055 | 1.050 at ff_cold | zero errors, match | 79.8 fF |
+| lna_switch | cas rise, 10 to 90%, into both stages | at most 150 ps | 84.5 ps at ss_hot | zero errors, match | 54.6 fF |
+| lna_trim_dac | Output current error at code 5, 8 samples | at most 5% | 2.64% at ff_cold sample 6 | zero errors, match | 1334.5 fF |
+
+The ratio limits allow one trim step at code 5 (1/18 of the current), which costs the search at most one code. The planted faults are caught in the same CI run: the halved ladder coil fails match (S11 -1.6 dB at tt in a signoff sim of the patched copy), and the contact dropped in the DAC's mirror array fails lvs of lna_trim_dac.
+
+### 2.4 Curves
+
+The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-22 with the drawn cells extracted.
 
 ![Gain, S11 and noise figure against frequency](doc/curves.png)
 
-The trim search picks code 5 at tt, 6 at ss_hot, 3 at ss_cold and 4 at ff_cold, and codes 1 to 7 over the mismatch samples. The LNA draws 4.32 mA when on and 116.4 uA when off at tt. Everything that is not met or not built yet is listed in signoff/pending: the model row, the layouts and their extraction, two of the three planted faults and the crossing runs.
+### 2.5 Runs outside CI
+
+The runs below are make targets whose results are recorded in doc/, misses too.
+
+| Run | Result | Record |
+|---|---|---|
+| make mc | 40 samples a corner: offsets -0.31 to +0.33 dB, untrimmed σ 0.40 to 0.52 dB, largest step 0.92 dB over 4 samples. One sample of 40 at ss_cold picks code 0 (listed in signoff/pending) | Trim under mismatch |
+| make crossings | Every row holds at ff_hot, ss_bcs and ff_wcs, the picked codes span 3 to 13 over 8 samples | Crossings |
+| make ladder | Synthesis against the measured gate, refinement, and a worst S11 of -15.6 dB over cap_cmim ±10% against Cgs ±4% | Input ladder |
+| make trim-range | Gain exponent, range and replica ratios on the schematic | Trim range run |
 
 ## 3 Set-up
 
@@ -72,7 +125,7 @@ The tests, as CI runs them. The command creates build/venv from requirements.txt
 
     make check
 
-`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`.
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`. Its wall time for this landing was 693 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
 
 ## 4 Ports
 
@@ -90,18 +143,21 @@ The top cell keeps the order `.subckt lna rfp rfn outp outn vctrl trim3 trim2 tr
 
 ## 5 Layout of the repository
 
+The folders below hold the sources. Nothing that a tool writes is committed, except the two pictures in doc/ with their generators.
+
 | Folder | Contents |
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit per block, and the top cell lna.spice |
+| layout/ | Magic Tcl scripts of the four drawn cells, their shared procedures (lib.tcl), the batch driver and the picture generator |
 | models/ | Lumped coil models ind_q15 and ind_q10 |
-| benches/ | ngspice decks: the fixture (package, source, detector load, drives) and one deck per figure |
-| goslna/ | Trim search, envelope and μ measurements, and the command benches that run the decks |
-| signoff/ | The configuration, the locked limits and the pending list |
+| benches/ | ngspice decks: the fixture (package, source, detector load, drives), one deck per figure, the cells' own benches, and the crossing configurations |
+| goslna/ | Trim search, envelope, μ and ladder synthesis, and the command benches that run the decks |
+| signoff/ | The LNA's configuration of kind models, one configuration of kind analog per drawn cell, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements, test cases and planted faults |
-| doc/ | Design review, failures, and the runs outside CI (ladder tolerance, trim range) |
+| doc/ | Design review, failures, and the records of the runs outside CI |
 
 ## 6 Notes
 
 The coil models are included through `[spice] include` and are also listed beside each schematic that uses them, because `signoff` requires every subcircuit of a schematic to be found in its files. ngspice therefore reports each coil model's second definition as ignored, and both copies are the same file.
 
-The runs outside CI are `make ladder` (the ladder alone with cap_cmim at ±10% against Cgs at ±4%), `make trim-range` (gain exponent, untrimmed spread and replica ratio at every corner) and `make plots` (the curves above, which needs matplotlib). Their results are in doc/ladder_tolerance.rst and doc/trim_range.rst.
+The cells' own benches (the copy ratios and the cas rise time) load their cell with kit transistors of the sizes of the next stage, because `signoff` does not judge a row whose deck uses a cell without layout in that configuration. Those benches repeat the device sizes of the stages, the ladder's Rb1 and the tanks' Rb2 and coils, and must follow them when they change.
