@@ -161,7 +161,8 @@ extracted netlists.
        crossings.
      - serious
      - Stage 2 moved to 1.5 um fingers, out of velocity saturation, which
-       lifts the trim range at ss from 5.5 to 7.2 dB. A quarter of the tank
+       lifts the trim range at ss_hot from 5.5 dB (first cut, schematic) to
+       6.8 dB (CI run of 2026-12-22, extracted). A quarter of the tank
        2 load is a PMOS in deep triode, which does not follow the rppd
        corner. The DAC's base grows from 12 to 13 units, so the largest step
        stays under 1 dB over mismatch. The typical corner picks code 6.

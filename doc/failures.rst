@@ -159,8 +159,9 @@ the band centre (LD1 4.3 nH, Rb2 0.36 kohm) with LD2 at 4.6 nH. S11 is
 At ss, 1.08 V and 85 C with rppd and cap_cmim at bcs, the first cut picked
 code 15, and the top codes added only 0.1 dB each. Stage 2 ran at 45 uA per
 1 um finger and was velocity saturated there. At 1.5 um fingers and the
-current density of stage 1 the range at ss grew from 5.5 to 7.2 dB, and the
-crossings pick codes 3 to 12.
+current density of stage 1 the range at ss_hot grew from 5.5 to 7.2 dB
+(trim bench, signoff sim, extracted), and 6.8 dB once the DAC's base grew
+to 13 units (section 2.14, CI run of 2026-12-22).
 
 2.10 Replica ratio with wide cascodes
 =====================================
