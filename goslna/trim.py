@@ -13,7 +13,7 @@ TARGET_DB = 28.5
 BASE_UNITS = 13     # N0 of the trim DAC, I_bias = I_unit·(N0 + code)
 
 # Probes placed by interpolation; the rest bisect, so that a gain far from
-# the expected shape still ends within the bisection's six probes or so
+# the expected shape costs at most three probes more than bisection alone
 INTERPOLATED_PROBES = 5
 FREQUENCY = 7.9e9
 CODES = range(16)
