@@ -263,7 +263,7 @@ def main(argv):
         return 2
     try:
         corner = spice.Corner()
-        extra = [NOMINAL_CODE] if argv[1] in ("trim", "trim_sweep") else []
+        extra = [NOMINAL_CODE] if argv[1] == "trim" else []
         result = trim.search(corner, extra_codes=extra)
         print(result.message())
         figures = {"picked_code": result.code}

@@ -286,6 +286,12 @@ def refine(cases, start, held=(), iterations=4000):
 # Command line
 # ----------------------------------------------------------------------------
 
+def print_corners(label, cases, values):
+    for case in cases:
+        worst, _ = worst_s11([case], values)
+        print(f"{label} worst S11 {worst:.2f} dB at {case[0]}")
+
+
 def main(argv):
     """python3 -m goslna.ladder CELL C12_FF CORNER=TABLE [CORNER=TABLE ...]"""
     if len(argv) < 4:
@@ -332,19 +338,15 @@ def main(argv):
     # refinement reaches the same S11 without a shunt cap_cmim there, and
     # the cell has one part fewer.
     ladder.c1 = 0.0
-    refined, worst = refine(cases, ladder, held=("c1",))
+    refined, _ = refine(cases, ladder, held=("c1",))
     print(f"refined: {refined.describe()}")
     print("refined cap_cmim squares: " + ", ".join(
         f"{name} {cmim_side(getattr(refined, name)):.2f} um"
         for name in ("c01", "c12", "c2")))
-    for case in cases:
-        value, _ = worst_s11([case], refined)
-        print(f"refined worst S11 {value:.2f} dB at {case[0]}")
+    print_corners("refined", cases, refined)
 
     print(f"drawn: {drawn.describe()}")
-    for case in cases:
-        value, _ = worst_s11([case], drawn)
-        print(f"drawn worst S11 {value:.2f} dB at {case[0]}")
+    print_corners("drawn", cases, drawn)
     print("drawn tolerance at tt, worst in-band S11 (dB): cap_cmim scale, gate capacitance scale")
     for (cap_scale, gate_scale), value in tolerance(frequency, termination, drawn).items():
         print(f"RESULT {cap_scale:.2f} {gate_scale:.2f} {value:.2f}")

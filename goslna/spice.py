@@ -193,10 +193,7 @@ class Session:
         self.command("echo loaded")
 
     def command(self, *lines, allow_recovered=False):
-        """Send lines, read until the sentinel; a fatal line or an early exit raises.
-
-        Returns the output and whether a singular operating point was recovered.
-        """
+        """Send lines, read until the sentinel; a fatal line or an early exit raises."""
         if self.process.poll() is not None:
             raise SpiceError("ngspice session has ended")
         for line in lines + (f"echo {self.SENTINEL}",):
@@ -214,7 +211,8 @@ class Session:
                 break
             output.append(line)
         text = "".join(output)
-        return text, check_output(text, allow_recovered)
+        check_output(text, allow_recovered)
+        return text
 
     def close(self):
         if self.process.poll() is None:
