@@ -9,6 +9,7 @@ CONFIG  := signoff/lna.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 CORNERS := tt ss_hot ss_cold ff_cold
+CORNER_LIST := tt,ss_hot,ss_cold,ff_cold
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
@@ -17,7 +18,7 @@ export PDK      := ihp-sg13g2
 # the command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff venv lna bench layout ladder trim-range mc crossings plots layout-plot clean
+.PHONY: check test signoff venv model lna bench layout ladder trim-range mc crossings records record-plots plots layout-plot datasheet clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -33,11 +34,11 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-test: venv
+test: venv model
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs to its verdict before the first failure is reported
-signoff: venv layout
+signoff: venv layout model
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@failed=""; for config in $(CONFIGS); do \
@@ -56,6 +57,18 @@ lna: venv layout
 # one bench at one corner: make bench BENCH=gain CORNER=ss_hot
 bench: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Behavioural model, compiled from source
+# ----------------------------------------------------------------------------
+
+# generic code, since a native build may not run on another CI host
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	test -s $@
 
 # ----------------------------------------------------------------------------
 # Layout of the drawn core, from the kit's Magic generators
@@ -134,6 +147,31 @@ crossings: venv layout
 	    --out build/crossings/$$index || echo "== failed: $$config $$*"; \
 	done 2>&1 | tee build/crossings.log; \
 	! grep -q "^== failed\|missed on\|missed:\|not measured" build/crossings.log
+
+# Records on the behavioural model at every corner, with the transistors
+# beside it at tt: gain against frequency at all codes, compression, IIP3,
+# the spectrum of an OOK train, and the trim search on the model
+records: venv layout model
+	rm -rf build/records
+	signoff sim $(CONFIG) records --corner $(CORNER_LIST) -j $(JOBS) \
+	  --out build/records 2>&1 | tee build/records.log
+
+# datasheet plots from the records run: doc/model_gain.png, gain_code.png,
+# turn_on.png and large_signal.png
+record-plots: venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plots.txt
+	test -s build/records.log
+	$(PYTHON) -m goslna.record_plots build/records doc "make records, $$(date -r build/records.log +%F)"
+
+# electrical characteristics and pin positions into doc/datasheet.rst, from
+# a whole sign-off run of signoff/lna.toml: make datasheet RUN_NAME="..."
+DATASHEET_RUN ?= build/signoff/lna
+datasheet: venv layout
+	test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the sign-off run"; exit 1; }
+	klayout -zz -r layout/pins.py -rd cells="$(LAYOUT_CELLS:%=build/layout/%.gds)" -rd out=build/pins.csv
+	$(PYTHON) -m goslna.datasheet $(DATASHEET_RUN) build/characteristics.rst "$(RUN_NAME)"
+	$(PYTHON) -m goslna.splice doc/datasheet.rst characteristics=build/characteristics.rst \
+	  pins=build/pins.csv
 
 # datasheet curves, doc/curves.png
 plots: venv layout

@@ -27,13 +27,14 @@ def tone_params():
 # Small-signal benches
 # ----------------------------------------------------------------------------
 
-def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=()):
+def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=(),
+                 top=spice.TOP_CELL, osdi=()):
     """Run a bench deck at a code; files that it writes are removed first, so none is stale."""
     params = dict(trim.SOURCE_GROUNDED, code=code)
     params.update(extra or {})
     for written in writes:
         (corner.folder / written).unlink(missing_ok=True)
-    text = spice.run_batch(spice.compose(corner, name, params), corner.folder, stem or name)
+    text = spice.run_batch(spice.compose(corner, name, params, top), corner.folder, stem or name, osdi)
     return spice.parse_figures(text, expected)
 
 
@@ -82,14 +83,19 @@ def settle(corner, result, source=None):
     deck_figures(corner, "settle", result.code, [], params, writes=["settle_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "settle_wave.txt",
                                    ["vctl", "vout", "g1cm", "g2cm"])
-    settle_s, final = tone.settle_time(time, wave["vctl"], wave["vout"], trim.FREQUENCY,
-                                       corner.vdd, tuple(t * 1e-9 for t in FINAL_WINDOW_NS))
+    figures = settle_figures(time, wave, corner.vdd)
     edge = tone.rising_edge(time, wave["vctl"], corner.vdd / 2)
-    figures = {"settle_ns": settle_s * 1e9, "final_gain_db": 20 * math.log10(final / (trim.TONE_EMF / 2))}
     for label, name in (("g1", "g1cm"), ("g2", "g2cm")):
         figures[f"{label}_kick_mv"] = 1e3 * excursion(time, wave[name], edge + KICK_AT_NS * 1e-9,
                                                       FINAL_WINDOW_NS)
     return figures
+
+
+def settle_figures(time, wave, vdd):
+    settle_s, final = tone.settle_time(time, wave["vctl"], wave["vout"], trim.FREQUENCY,
+                                       vdd, tuple(t * 1e-9 for t in FINAL_WINDOW_NS))
+    return {"settle_ns": settle_s * 1e9,
+            "final_gain_db": 20 * math.log10(final / (trim.TONE_EMF / 2))}
 
 
 def excursion(time, values, at, final_window_ns):
@@ -149,10 +155,11 @@ def port_quantities(v, sign):
             (port["outp"] + port["outn"]) / 2, into["outp"] + into["outn"])
 
 
-def function(corner, result):
+def function(corner, result, top=spice.TOP_CELL, osdi=(), stem=None):
     params = tone_params()
     params["tpulse"] = f"{(EDGE_NS + PULSE_DELAY_NS):.4g}n"
-    deck_figures(corner, "function", result.code, [], params, writes=["function_wave.txt"])
+    deck_figures(corner, "function", result.code, [], params, stem=stem, top=top, osdi=osdi,
+                 writes=["function_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "function_wave.txt", ["vctl", "vout"])
     edge = tone.rising_edge(time, wave["vctl"], corner.vdd / 2)
     shape = tone.envelope(time, wave["vout"], trim.FREQUENCY)
@@ -241,6 +248,50 @@ def curves(corner, result):
     return {"points": frequency.size}
 
 
+# ----------------------------------------------------------------------------
+# Behavioural model against the transistors
+# ----------------------------------------------------------------------------
+
+def model(corner, result):
+    """Parameters from block runs at this corner, then the model beside the transistors.
+
+    The blocks are simulated at the code that the search picked on the
+    transistors, the model is written into this run's folder, and both are
+    taken at 7.9 GHz by .ac at that code.
+    """
+    from . import blocks, vamodel
+
+    measured = blocks.measure(corner, result.code)
+    missing = [name for name in vamodel.PARAMETERS if name not in measured]
+    if missing:
+        raise ValueError("block runs gave no " + ", ".join(missing))
+    top = corner.folder / "lna_model.spice"
+    vamodel.write_top({name: measured[name] for name in vamodel.PARAMETERS}, top)
+    osdi = [vamodel.osdi_path()]
+
+    names = [f"code_gain_{code}" for code in trim.CODES]
+    sweep = deck_figures(corner, "trim", NOMINAL_CODE, names, stem="model_codes", top=top, osdi=osdi)
+    model_gains = [sweep[name] for name in names]
+    transistor = deck_figures(corner, "gain", result.code, ["gain_7g9_db"], stem="model_gain")
+
+    deck_figures(corner, "model_settle", result.code, [], tone_params(), top=top, osdi=osdi,
+                 writes=["model_settle_wave.txt"])
+    time, wave = tone.read_columns(corner.folder / "model_settle_wave.txt", ["vctl", "vout"])
+    model_settle = settle_figures(time, wave, corner.vdd)
+    transistor_settle = settle(corner, result)
+
+    gain = model_gains[result.code]
+    figures = {"error_db": abs(gain - transistor["gain_7g9_db"]),
+               "gain_db": gain,
+               "gain_transistor_db": transistor["gain_7g9_db"],
+               "step_max_db": max_step(model_gains),
+               "range_db": model_gains[-1] - model_gains[0],
+               "settle_ns": model_settle["settle_ns"],
+               "settle_transistor_ns": transistor_settle["settle_ns"]}
+    figures.update({f"param_{name}": measured[name] for name in vamodel.PARAMETERS})
+    return figures
+
+
 BENCHES = {
     "gain": gain,
     "match": match,
@@ -254,6 +305,7 @@ BENCHES = {
     "settle_open": settle_open,
     "trim_range": trim_range,
     "curves": curves,
+    "model": model,
 }
 
 

@@ -67,8 +67,9 @@ class Corner:
         return self.seed != ""
 
 
-def write_spiceinit(folder):
-    """ngspice reads .spiceinit from its working folder: kit models, one thread."""
+def write_spiceinit(folder, extra_osdi=()):
+    """ngspice reads .spiceinit from its working folder: kit models, one thread,
+    and any compiled model of the project's own."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SpiceError("PDK_ROOT is not set")
@@ -79,6 +80,10 @@ def write_spiceinit(folder):
         if not path.is_file():
             raise SpiceError(f"missing OSDI model {path}")
         lines.append(f"osdi {path}")
+    for path in extra_osdi:
+        if not Path(path).is_file():
+            raise SpiceError(f"missing OSDI model {path}")
+        lines.append(f"osdi {Path(path).resolve()}")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -102,12 +107,13 @@ def bench_body(name, params):
     return lines[0], settings + body
 
 
-def compose(corner, name, params):
+def compose(corner, name, params, top=TOP_CELL):
+    """A deck at the corner; top is the file that defines the subcircuit lna."""
     title, body = bench_body(name, params)
     head = [title,
             f'.include "{corner.header}"',
             f'.include "{corner.netlist}"',
-            f'.include "{TOP_CELL}"']
+            f'.include "{Path(top).resolve()}"']
     return "\n".join(head + body) + "\n"
 
 
@@ -131,10 +137,10 @@ def check_output(text, allow_recovered=False):
     return recovered
 
 
-def run_batch(deck_text, folder, stem):
+def run_batch(deck_text, folder, stem, osdi=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    write_spiceinit(folder, osdi)
     deck = folder / f"{stem}.sp"
     deck.write_text(deck_text)
     log = folder / f"{stem}.log"
@@ -180,10 +186,10 @@ class Session:
 
     SENTINEL = "goslna_step_done"
 
-    def __init__(self, deck_text, folder, stem):
+    def __init__(self, deck_text, folder, stem, osdi=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(self.folder)
+        write_spiceinit(self.folder, osdi)
         deck = self.folder / f"{stem}.sp"
         deck.write_text(deck_text)
         self.log = open(self.folder / f"{stem}.log", "w")

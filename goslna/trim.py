@@ -164,13 +164,14 @@ def gain_from_probe(path):
     return 20 * math.log10(amplitude / (TONE_EMF / 2))
 
 
-def search(corner, target=TARGET_DB, extra_codes=()):
+def search(corner, target=TARGET_DB, extra_codes=(), top=spice.TOP_CELL, osdi=(), stem="trim_search"):
+    """The trim code of the LNA that top defines, transistors unless a model is given."""
     stop = WINDOW_START + WINDOW_PERIODS / FREQUENCY
     deck = spice.compose(corner, "trim_search",
-                         dict(SOURCE_GROUNDED, code=0, vs=TONE_EMF, ftone=FREQUENCY))
-    probe_file = corner.folder / "trim_probe.txt"
+                         dict(SOURCE_GROUNDED, code=0, vs=TONE_EMF, ftone=FREQUENCY), top)
+    probe_file = corner.folder / f"{stem}_probe.txt"
 
-    with spice.Session(deck, corner.folder, "trim_search") as session:
+    with spice.Session(deck, corner.folder, stem, osdi) as session:
         def measure(code):
             alters = [f"alter {source} dc={level:.6g}"
                       for source, level in trim_levels(code, corner.vdd).items()]

@@ -1,0 +1,90 @@
+Stage 1 transconductance and tank 1 for the behavioural model
+* ----------------------------------------------------------------------------
+* model_stage1.sp    Stage 1 gm, its bias law and tank 1
+* ----------------------------------------------------------------------------
+* The bench sets ibias1 and ibias2 (the DAC currents of the code) and ilow
+* and ihigh (the stage 1 DAC current at codes 0 and 15).
+
+* ----------------------------------------------------------------------------
+* Package and supply
+* ----------------------------------------------------------------------------
+
+Vboard   vdd_board  0          {vdd}
+Lpkg     vdd_board  vdd_pkg    3n
+Rpkg     vdd_pkg    vddi       1
+Cdec     vddi       vssi       350p
+Lgnd     vssi       0          1n
+
+* ----------------------------------------------------------------------------
+* Bias and gate drive
+* ----------------------------------------------------------------------------
+
+Ib1      vddi       vb1        {ibias1}
+Ib2      vddi       vb2        {ibias2}
+
+* each gate at vb1 plus or minus half of vdrive
+Vdrive   vdrive     vssi       dc 0 ac 1
+Ebiasp   gp_bias    vssi       vb1      vssi  1
+Ebiasn   gn_bias    vssi       vb1      vssi  1
+Edrivep  g1p        gp_bias    vdrive   vssi  0.5
+Edriven  g1n        gn_bias    vdrive   vssi  -0.5
+
+* ----------------------------------------------------------------------------
+* Stage, degeneration and tank
+* ----------------------------------------------------------------------------
+
+* the ladder supplies the degeneration coils, its port terminated
+xmatch   rfp rfn g1p g1n s1p s1n vb1 vssi                  lna_match
+Rtermp   rfp        vssi       50
+Rtermn   rfn        vssi       50
+
+xstage1  g1p g1n s1p s1n d1p_stage d1n_stage vddi vb1 vddi vssi  lna_stage1
+Vd1p     d1p        d1p_stage  0
+Vd1n     d1n        d1n_stage  0
+
+* tank 1 with the stage 2 gates that load it
+xload1   d1p d1n g2p g2n vb1 vb2 vddi vssi                 lna_load1
+xstage2  g2p g2n vddi vddi vddi vb2 vddi vssi              lna_stage2
+
+.csparam ibias1={ibias1}
+.csparam ilow={ilow}
+.csparam ihigh={ihigh}
+
+.control
+* plain Newton fails on the replicas, so gmin stepping starts at once
+option noopiter
+
+* operating point and tank at the code
+op
+let current = (i(vd1p) + i(vd1n))/2
+echo "stage_current = $&current"
+ac lin 401 6g 10g
+let vtank = v(g2p) - v(g2n)
+let idrain = i(vd1p) - i(vd1n)
+let vgate = v(g1p) - v(g1n)
+wrdata model_stage1_ac.txt vtank idrain vgate
+destroy all
+
+* gm against bias current
+foreach index 0 1 2 3 4
+  setplot const
+  let bias = ilow * (ihigh/ilow)^($index/4)
+  alter ib1 dc = $&bias
+  op
+  let current = (i(vd1p) + i(vd1n))/2
+  echo "sweep_current_$index = $&current"
+  ac lin 1 7.9g 7.9g
+  let gm = abs((i(vd1p) - i(vd1n))/(v(g1p) - v(g1n)))
+  echo "sweep_gm_$index = $&gm"
+  destroy all
+end
+
+* static compression of the differential drain current
+setplot const
+alter ib1 dc = $&ibias1
+dc vdrive -1.2 1.2 0.01
+let vgate = v(g1p) - v(g1n)
+let idrain = i(vd1p) - i(vd1n)
+wrdata model_stage1_dc.txt vgate idrain
+.endc
+.end

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# record_plots.py    Datasheet curves from the records on the model
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spice, tone, trim
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+BAND_GHZ = (7.2, 8.5)
+SWEEP_POINTS = 401
+SWEEP_AT_7G9 = 190      # 6 to 10 GHz in 10 MHz steps
+FIGURES = ("picked_code", "model_code", "gain_db", "gain_transistor_db", "p1db_in_dbm",
+           "small_signal_db", "settle_ns", "settle_transistor_ns")
+TRANSISTOR_FIGURES = ("transistor_small_signal_db", "transistor_at_p1db_db")
+
+
+def run_folder(root, corner):
+    folder = Path(root) / "spec" / "records" / corner
+    if not folder.is_dir():
+        raise tone.WaveformError(f"no records run at {corner} in {root}")
+    return folder
+
+
+def figures_of(folder, names):
+    return spice.parse_figures((folder / "command.log").read_text(), list(names))
+
+
+def sweep_of(folder, prefix):
+    gains = []
+    for code in trim.CODES:
+        frequency, wave = tone.read_columns(folder / f"{prefix}_sweep_code_{code}.txt", ["gain"])
+        if frequency.size != SWEEP_POINTS:
+            raise tone.WaveformError(f"{prefix} sweep at code {code} has {frequency.size} points")
+        gains.append(wave["gain"])
+    return frequency / 1e9, np.array(gains)
+
+
+def load(root):
+    records = {}
+    for corner in CORNERS:
+        folder = run_folder(root, corner)
+        entry = {"figures": figures_of(folder, FIGURES), "model": sweep_of(folder, "model")}
+        data = np.loadtxt(folder / "compression.txt", ndmin=2)
+        entry["compression"] = (data[:, 0], data[:, 1])
+        data = np.loadtxt(folder / "ook_spectrum.txt", ndmin=2)
+        entry["spectrum"] = (data[:, 0] / 1e9, data[:, 1])
+        if corner == "tt":
+            entry["figures"].update(figures_of(folder, TRANSISTOR_FIGURES))
+            entry["transistor"] = sweep_of(folder, "transistor")
+            for name, path in (("transistor_wave", "settle_wave.txt"),
+                               ("model_wave", "model_settle_wave.txt")):
+                entry[name] = tone.read_columns(folder / path, ["vctl", "vout"])
+        records[corner] = entry
+    return records
+
+
+def envelope_gain(time, wave, vdd):
+    edge = tone.rising_edge(time, wave["vctl"], vdd / 2)
+    shape = tone.envelope(time, wave["vout"], trim.FREQUENCY) / (trim.TONE_EMF / 2)
+    return (time - edge) * 1e9, shape
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def draw(records, folder, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    note = {"Description": f"Written by make record-plots (goslna/record_plots.py), {run}"}
+    folder = Path(folder)
+    typical = records["tt"]
+    code = int(typical["figures"]["picked_code"])
+
+    # gain against frequency, model and transistors at tt
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 5.0), sharex=True,
+                                             gridspec_kw={"height_ratios": [3, 1]})
+    frequency, model = typical["model"]
+    _, transistor = typical["transistor"]
+    for other in range(16):
+        upper.plot(frequency, model[other], color="0.8", linewidth=0.6)
+    upper.plot(frequency, model[code], label=f"model, code {code}", linewidth=1.4)
+    upper.plot(frequency, transistor[code], "--", label=f"transistors, code {code}", linewidth=1.4)
+    upper.axvspan(*BAND_GHZ, color="0.94", zorder=0)
+    upper.axhline(24, color="black", linestyle=":", linewidth=0.8)
+    upper.set_ylabel("Gain (dB)")
+    upper.legend(fontsize=8, loc="lower center")
+    upper.grid(True, linewidth=0.3)
+    upper.set_title(f"Gain at tt, all 16 codes on the model in grey ({run})", fontsize=9)
+    lower.plot(frequency, model[code] - transistor[code], color="C3", linewidth=1.2)
+    lower.axhspan(-1.5, 1.5, color="0.94", zorder=0)
+    lower.set_ylabel("Model - tr. (dB)")
+    lower.set_xlabel("Frequency (GHz)")
+    lower.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / "model_gain.png", dpi=90, metadata=note)
+    pyplot.close(figure)
+
+    # gain against code at 7.9 GHz
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
+    codes = list(trim.CODES)
+    for corner, entry in records.items():
+        axis.plot(codes, entry["model"][1][:, SWEEP_AT_7G9], marker=".", label=f"model {corner}")
+    axis.plot(codes, transistor[:, SWEEP_AT_7G9], "k--", marker="x", label="transistors tt")
+    axis.axhline(trim.TARGET_DB, color="black", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("Trim code")
+    axis.set_ylabel("Gain at 7.9 GHz (dB)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, linewidth=0.3)
+    axis.set_title(f"Gain against trim code, target dotted ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(folder / "gain_code.png", dpi=90, metadata=note)
+    pyplot.close(figure)
+
+    # turn-on envelope at tt
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
+    vdd = 1.2
+    for name, label in (("transistor_wave", "transistors"), ("model_wave", "model")):
+        time, shape = envelope_gain(*typical[name], vdd)
+        axis.plot(time, shape, label=label, linewidth=1.2)
+    final = envelope_gain(*typical["transistor_wave"], vdd)[1]
+    level = float(np.nanmean(final[-2000:]))
+    axis.axhspan(0.9 * level, 1.1 * level, color="0.92", zorder=0)
+    axis.set_xlim(-0.5, 10)
+    axis.set_xlabel("Time after the Vctrl edge (ns)")
+    axis.set_ylabel("Envelope gain (V/V)")
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    axis.set_title(f"Turn-on at tt, 7.9 GHz tone, ±10% band shaded ({run})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(folder / "turn_on.png", dpi=90, metadata=note)
+    pyplot.close(figure)
+
+    # compression and OOK spectrum
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(8.0, 3.4))
+    for corner, entry in records.items():
+        left.plot(*entry["compression"], label=corner, linewidth=1.2)
+        right.plot(*entry["spectrum"], label=corner, linewidth=0.8)
+    figures = typical["figures"]
+    left.plot([trim_input(records), figures["p1db_in_dbm"]],
+              [figures["transistor_small_signal_db"], figures["transistor_at_p1db_db"]],
+              "kx", label="transistors tt")
+    left.set_xlabel("Available input power (dBm)")
+    left.set_ylabel("Gain at 7.9 GHz (dB)")
+    left.legend(fontsize=7)
+    left.grid(True, linewidth=0.3)
+    left.set_title("Compression, model", fontsize=9)
+    right.axvspan(*BAND_GHZ, color="0.94", zorder=0)
+    right.set_xlim(5, 11)
+    right.set_ylim(-60, 3)
+    right.set_xlabel("Frequency (GHz)")
+    right.set_ylabel("Output power (dB, 50 MHz)")
+    right.grid(True, linewidth=0.3)
+    right.set_title("1 Mbps OOK train, 16 symbols, model", fontsize=9)
+    figure.suptitle(run, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "large_signal.png", dpi=90, metadata=note)
+    pyplot.close(figure)
+
+
+def trim_input(records):
+    """Lowest input power of the compression sweep, where the small-signal point was taken."""
+    return float(records["tt"]["compression"][0][0])
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: python3 -m goslna.record_plots RECORDS_FOLDER OUTPUT_FOLDER RUN_NAME",
+              file=sys.stderr)
+        return 2
+    try:
+        records = load(argv[1])
+    except (tone.WaveformError, spice.SpiceError, OSError, ValueError) as error:
+        print(f"record-plots: {error}", file=sys.stderr)
+        return 1
+    draw(records, argv[2], argv[3])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
