@@ -161,7 +161,9 @@ records: venv layout model
 record-plots: venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plots.txt
 	test -s build/records.log
-	$(PYTHON) -m goslna.record_plots build/records doc "make records, $$(date -r build/records.log +%F)"
+	$(PYTHON) -m goslna.record_plots build/records doc build/records_table.csv \
+	  "make records, $$(date -r build/records.log +%F)"
+	$(PYTHON) -m goslna.splice doc/datasheet.rst records=build/records_table.csv
 
 # electrical characteristics and pin positions into doc/datasheet.rst, from
 # a whole sign-off run of signoff/lna.toml: make datasheet RUN_NAME="..."
@@ -170,8 +172,9 @@ datasheet: venv layout
 	test -n "$(RUN_NAME)" || { echo "RUN_NAME must name the sign-off run"; exit 1; }
 	klayout -zz -r layout/pins.py -rd cells="$(LAYOUT_CELLS:%=build/layout/%.gds)" -rd out=build/pins.csv
 	$(PYTHON) -m goslna.datasheet $(DATASHEET_RUN) build/characteristics.rst "$(RUN_NAME)"
+	$(PYTHON) -m goslna.model_table $(DATASHEET_RUN) build/model_table.csv "$(RUN_NAME)"
 	$(PYTHON) -m goslna.splice doc/datasheet.rst characteristics=build/characteristics.rst \
-	  pins=build/pins.csv
+	  pins=build/pins.csv model=build/model_table.csv
 
 # datasheet curves, doc/curves.png
 plots: venv layout

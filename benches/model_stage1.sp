@@ -2,8 +2,9 @@ Stage 1 transconductance and tank 1 for the behavioural model
 * ----------------------------------------------------------------------------
 * model_stage1.sp    Stage 1 gm, its bias law and tank 1
 * ----------------------------------------------------------------------------
-* The bench sets ibias1 and ibias2 (the DAC currents of the code) and ilow
-* and ihigh (the stage 1 DAC current at codes 0 and 15).
+* The bench sets ibias1 and ibias2 (the DAC currents of the code), ilow
+* and ihigh (the stage 1 DAC current at codes 0 and 15) and ramp (the final
+* differential amplitude of the compression run's drive).
 
 * ----------------------------------------------------------------------------
 * Package and supply
@@ -23,7 +24,11 @@ Ib1      vddi       vb1        {ibias1}
 Ib2      vddi       vb2        {ibias2}
 
 * each gate at vb1 plus or minus half of vdrive
-Vdrive   vdrive     vssi       dc 0 ac 1
+* For the compression run, a 7.9 GHz drive in series with the AC source,
+* which it leaves alone. Its amplitude steps every 1 ns in 15 equal ratios
+* from 1% of {ramp} to {ramp}, so the tank settles within each step.
+Vdrive   vdrive_ac  vssi       dc 0 ac 1
+Bdrive   vdrive     vdrive_ac  v = {ramp}*pow(10, -2*(1 - min(floor(time/1n), 14)/14))*sin(2*pi*7.9g*time)
 Ebiasp   gp_bias    vssi       vb1      vssi  1
 Ebiasn   gn_bias    vssi       vb1      vssi  1
 Edrivep  g1p        gp_bias    vdrive   vssi  0.5
@@ -79,12 +84,13 @@ foreach index 0 1 2 3 4
   destroy all
 end
 
-* static compression of the differential drain current
+* compression at 7.9 GHz, gate to tank, over the amplitude steps
 setplot const
 alter ib1 dc = $&ibias1
-dc vdrive -1.2 1.2 0.01
+tran 2.5p 15n 0 2.5p
+linearize
 let vgate = v(g1p) - v(g1n)
-let idrain = i(vd1p) - i(vd1n)
-wrdata model_stage1_dc.txt vgate idrain
+let vtank = v(g2p) - v(g2n)
+wrdata model_stage1_tran.txt vgate vtank
 .endc
 .end

@@ -2,8 +2,9 @@ Stage 2 transconductance and tank 2 for the behavioural model
 * ----------------------------------------------------------------------------
 * model_stage2.sp    Stage 2 gm, its bias law and tank 2
 * ----------------------------------------------------------------------------
-* The bench sets ibias2 (the stage 2 DAC current of the code) and ilow and
-* ihigh (the stage 2 DAC current at codes 0 and 15).
+* The bench sets ibias2 (the stage 2 DAC current of the code), ilow and
+* ihigh (the stage 2 DAC current at codes 0 and 15) and ramp (the final
+* differential amplitude of the compression run's drive).
 
 * ----------------------------------------------------------------------------
 * Package and supply
@@ -22,7 +23,11 @@ Lgnd     vssi       0          1n
 Ib2      vddi       vb2        {ibias2}
 
 * each gate at vb2 plus or minus half of vdrive
-Vdrive   vdrive     vssi       dc 0 ac 1
+* For the compression run, a 7.9 GHz drive in series with the AC source,
+* which it leaves alone. Its amplitude steps every 1 ns in 15 equal ratios
+* from 1% of {ramp} to {ramp}, so the tank settles within each step.
+Vdrive   vdrive_ac  vssi       dc 0 ac 1
+Bdrive   vdrive     vdrive_ac  v = {ramp}*pow(10, -2*(1 - min(floor(time/1n), 14)/14))*sin(2*pi*7.9g*time)
 Ebiasp   gp_bias    vssi       vb2      vssi  1
 Ebiasn   gn_bias    vssi       vb2      vssi  1
 Edrivep  g2p        gp_bias    vdrive   vssi  0.5
@@ -75,12 +80,13 @@ foreach index 0 1 2 3 4
   destroy all
 end
 
-* static compression of the differential drain current
+* compression at 7.9 GHz, gate to tank, over the amplitude steps
 setplot const
 alter ib2 dc = $&ibias2
-dc vdrive -1.2 1.2 0.01
+tran 2.5p 15n 0 2.5p
+linearize
 let vgate = v(g2p) - v(g2n)
-let idrain = i(voutp) - i(voutn)
-wrdata model_stage2_dc.txt vgate idrain
+let vtank = v(outp) - v(outn)
+wrdata model_stage2_tran.txt vgate vtank
 .endc
 .end

@@ -19,7 +19,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim0 dc = $&level0
   ac lin 401 6g 10g
   let gain = db((v(outp)-v(outn))/0.5)
-  wrdata sweep_code_$code.txt gain
+  wrdata sweep_code_$code gain
 end
 .endc
 .end

@@ -71,13 +71,17 @@ The findings of the first review are listed below.
        and -6.9 dB, so the planted match fault could pass.
      - serious
      - The planted match fault halves the ladder's shunt coil.
-     - Fault on spec:match (listed in signoff/pending until built).
+     - Fault ladder_shunt_coil_half on spec:match.
    * - DR-7
      - A DAC fault drawn only in the layout script is caught by LVS and moves
        no model figure.
      - minor
-     - The patch changes the schematic and the layout script together.
-     - Fault on spec:model_step (listed in signoff/pending until built).
+     - The patch changes the schematic and the layout script together, so
+       LVS of the patched DAC matches (signoff run of lna_trim_dac on the
+       patched copy, 2026-12-22), and the model's gain steps by 1.55 dB at
+       ss_cold (signoff sim of the model bench on the patched copy,
+       2026-12-22).
+     - Fault dac_msb_group_half on spec:model_step.
    * - DR-8
      - Every bench runs its own search and the trim rows add 28 seeded runs,
        about 113 CPU minutes in all.

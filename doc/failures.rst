@@ -226,3 +226,56 @@ moved by 6 to 12 mV, driven by the turn-on kick through Rb1 and by the
 package ring through the junctions of the DAC's output devices to vdd, and
 recovered over about 4 ns. The bias bypass capacitors grew from 340 fF to
 2.1 pF each, which gives 1.9 ns there.
+
+3 Design failures of the model
+==============================
+
+The failures below were met while the behavioural model and its block runs
+were built. Figures come from signoff sim of the model_blocks and model
+benches on 2026-12-22, with the drawn cells extracted, at the corner named.
+
+3.1 Ladder block read 0.5 dB high
+=================================
+
+With the drains of stage 1 at vdd, the ladder's transfer to the gates read
+9.92 dB at tt and 7.9 GHz, and the product of the blocks stood 0.5 dB above
+the whole LNA. The Miller load of the cascoded pair on the gate resonator
+depends on the drain load. The ladder block now feeds the drains into
+lna_load1, itself loaded by stage 2, and reads 9.44 dB. The product of the
+three blocks then lies within 0.05 dB of the transistors at tt and ss_cold.
+
+3.2 Tank fitted to the transimpedance tilted the band
+=====================================================
+
+The transimpedance from the stage 1 drain current to the stage 2 gates,
+fitted as a parallel tank, gave an f0 of about 10.1 GHz, because the drain
+current itself falls by 2.7 dB across the band while V/i rises by as much.
+The model's band was then tilted by about ±1.4 dB. The tank's f0 and Q are
+now fitted to the stage's voltage gain over the magnitude of gm at 7.9 GHz,
+so the tank carries the frequency shape of the whole stage, and its R is set
+by the magnitude at 7.9 GHz as before.
+
+3.3 Stage current ratio from grounded sources
+=============================================
+
+The DAC block, whose stages have their sources on vss, gave a stage 1 copy
+ratio of 26.53 at tt. With the sources on the degeneration coils the stage
+carries 3% less (25.79), which is the ratio that the model takes from the
+stage 1 block. The DAC block's ratio is still printed (dac1_stage_ratio).
+
+3.4 Stage 2 kick lost in the ring
+=================================
+
+The turn-on transient of stage 2 is read from the current in its load coils,
+where the tank ringing and the package ring at about 134 MHz leave ±2.8% of
+residual. No exponential decay stands out of it, so the fit sets the kick's
+amplitude to 0 and prints kick2_resolved = 0. The model then settles on the
+stage 1 kick alone, 1.49 ns against 1.15 ns on the transistors at tt.
+
+3.5 OpenVAF traps
+=================
+
+A local variable named root gave parse errors and then an internal error of
+OpenVAF, which reserves the name. OpenVAF also compiles for the host's own
+processor unless told otherwise, so make model and the unit tests pass
+--target_cpu generic, and the compiled model runs on any x86-64 host.

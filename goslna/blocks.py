@@ -13,6 +13,12 @@ CODES = list(trim.CODES)
 BITS = 4
 SWEEP_POINTS = 5
 
+# Compression runs of the stages: the drive steps every 1 ns, 15 times, up
+# to a differential amplitude past the 1 dB point at every corner (V)
+COMPRESSION_DRIVE = 1.6
+COMPRESSION_STEP = 1e-9
+COMPRESSION_STEPS = 15
+
 # Turn-on windows, in ns of the deck's time. Vctrl rises at 1 ns.
 BEFORE_WINDOW_NS = (0.2, 0.9)
 FINAL_WINDOW_NS = bench.FINAL_WINDOW_NS
@@ -74,10 +80,11 @@ def dac_block(corner, code):
 def stage_block(corner, stage, code, dac_currents):
     """gm, its bias law, tank and compression of one stage at the code's bias."""
     name = f"model_stage{stage}"
-    written = [f"{name}_ac.txt", f"{name}_dc.txt"]
+    written = [f"{name}_ac.txt", f"{name}_tran.txt"]
     own = dac_currents[stage][code]
     params = {"ibias1": dac_currents[1][code], "ibias2": dac_currents[2][code],
-              "ilow": dac_currents[stage][0], "ihigh": dac_currents[stage][-1]}
+              "ilow": dac_currents[stage][0], "ihigh": dac_currents[stage][-1],
+              "ramp": COMPRESSION_DRIVE}
     names = ["stage_current"] + [f"sweep_{quantity}_{index}" for quantity in ("current", "gm")
                                  for index in range(SWEEP_POINTS)]
     if stage == 2:
@@ -96,8 +103,9 @@ def stage_block(corner, stage, code, dac_currents):
     sweep_gm = [figures[f"sweep_gm_{index}"] for index in range(SWEEP_POINTS)]
     exponent, law_misfit = fit.power_exponent(sweep_current, sweep_gm)
 
-    voltage, dc = tone.read_columns(corner.folder / written[1], ["vgate", "idrain"])
-    point, _ = fit.compression_point(voltage, dc["idrain"])
+    time, wave = tone.read_columns(corner.folder / written[1], ["vgate", "vtank"])
+    point, _ = fit.stepped_compression(time, wave["vgate"], wave["vtank"], fit.FREQUENCY,
+                                       COMPRESSION_STEP, COMPRESSION_STEPS)
 
     # The ratio is taken here rather than in the DAC block, because here the
     # sources sit on the degeneration coils as in the LNA. With them at vss
@@ -108,7 +116,7 @@ def stage_block(corner, stage, code, dac_currents):
     result = {f"stage{stage}_gm": gm,
               f"stage{stage}_iref": current,
               f"stage{stage}_p": exponent,
-              f"stage{stage}_isat": fit.saturation_current(gm, point),
+              f"stage{stage}_isat": fit.rf_saturation_current(gm, point),
               f"ratio{stage}": current / own,
               f"tank{stage}_r": tank["r"],
               f"tank{stage}_f0": tank["f0"],

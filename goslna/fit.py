@@ -6,6 +6,8 @@ import math
 
 import numpy as np
 
+from . import tone
+
 FREQUENCY = 7.9e9
 BAND = (7.2e9, 8.5e9)
 
@@ -292,64 +294,71 @@ def ladder_fit(frequency, transfer, at=FREQUENCY, band=BAND, iterations=40):
 # Large signal
 # ----------------------------------------------------------------------------
 
-def tanh_compression_point(compression_db):
-    """x at which tanh(x)/x has fallen by compression_db."""
+def describing_point(compression_db):
+    """x at which the fundamental of tanh(x·sin) over x has fallen by compression_db."""
     ratio = 10 ** (-compression_db / 20)
-    low, high = 1e-6, 10.0
-    for _ in range(200):
+    phase = (np.arange(4096) + 0.5) * math.pi / 4096
+
+    def fundamental(x):
+        return 2 * np.mean(np.tanh(x * np.sin(phase)) * np.sin(phase)) / x
+
+    low, high = 1e-6, 20.0
+    for _ in range(100):
         middle = (low + high) / 2
-        if math.tanh(middle) / middle > ratio:
+        if fundamental(middle) > ratio:
             low = middle
         else:
             high = middle
     return (low + high) / 2
 
 
-def compression_point(voltage, current, compression_db=1.0):
-    """Input at which a static transfer has compressed by compression_db.
+def stepped_compression(time, drive, output, frequency, step, steps, compression_db=1.0):
+    """Drive amplitude at which a tone's gain has fallen by compression_db.
 
-    voltage is a sweep through zero in both directions and current the
-    differential output. The odd part of the curve is used, so an offset
-    or an even-order term does not move the result. Returns (input at the
-    compression point, small-signal slope).
+    The drive is a tone whose amplitude steps up every step seconds, steps
+    times, from small signal. Each step is read over its last four periods,
+    after the output has settled, and the first gives the small-signal gain.
+    The point is interpolated in the square of the amplitude, in which a
+    weak compression is linear. Returns (amplitude
+    at the compression point, small-signal gain).
     """
-    voltage, current = paired(voltage, current, ("voltage", "current"), 11)
-    rising(voltage, "voltage")
-    if not voltage[0] < 0 < voltage[-1]:
-        raise FitError("sweep does not pass through zero")
-    reach = min(-voltage[0], voltage[-1])
-    positive = voltage[(voltage > 0) & (voltage <= reach)]
-    if positive.size < 5:
-        raise FitError("too few points on each side of zero")
-    odd = (np.interp(positive, voltage, current) - np.interp(-positive, voltage, current)) / 2
-
-    # small-signal slope from an odd cubic over the first tenth of the sweep
-    small = positive <= max(reach / 10, positive[2])
-    design = np.column_stack([positive[small], positive[small] ** 3])
-    slope = float(np.linalg.lstsq(design, odd[small], rcond=None)[0][0])
-    if slope <= 0:
-        raise FitError("output falls with input, or does not move")
-
-    level = 10 ** (-compression_db / 20)
-    ratio = odd / (slope * positive)
-    below = np.flatnonzero(ratio < level)
+    if steps < 3 or not step >= 6 / frequency:
+        raise FitError("need three or more steps, each six periods long or more")
+    amplitudes, gains = [], []
+    for index in range(steps):
+        start = (index + 1) * step - 4 / frequency
+        try:
+            level = tone.tone_amplitude(time, drive, frequency, start, 4)
+            response = tone.tone_amplitude(time, output, frequency, start, 4)
+        except tone.WaveformError as error:
+            raise FitError(f"step {index}: {error}") from error
+        if not level > 0:
+            raise FitError(f"step {index} has no drive")
+        amplitudes.append(level)
+        gains.append(response / level)
+    amplitudes, gains = np.array(amplitudes), np.array(gains)
+    if np.any(np.diff(amplitudes) <= 0):
+        raise FitError("drive amplitude does not rise from step to step")
+    small = float(gains[0])
+    if small <= 0:
+        raise FitError("no output at small drive")
+    level = small * 10 ** (-compression_db / 20)
+    below = np.flatnonzero(gains < level)
     if below.size == 0:
-        raise FitError(f"no {compression_db:g} dB compression within the sweep")
+        raise FitError(f"no {compression_db:g} dB compression up to a drive of {amplitudes[-1]:.3g}")
     index = below[0]
-    if index == 0:
-        raise FitError("compressed already at the first point")
-    fraction = (ratio[index - 1] - level) / (ratio[index - 1] - ratio[index])
-    point = float(positive[index - 1] + fraction * (positive[index] - positive[index - 1]))
-    return point, slope
+    fraction = (gains[index - 1] - level) / (gains[index - 1] - gains[index])
+    squares = amplitudes[index - 1:index + 1] ** 2
+    return float(np.sqrt(squares[0] + fraction * (squares[1] - squares[0]))), small
 
 
-def saturation_current(transconductance, point, compression_db=1.0):
-    """isat of i = isat·tanh(gm·v/isat) that compresses by compression_db at v = point."""
+def rf_saturation_current(transconductance, point, compression_db=1.0):
+    """isat of i = isat·tanh(gm·v/isat) whose fundamental compresses by compression_db at amplitude point."""
     if not (math.isfinite(transconductance) and math.isfinite(point)):
         raise FitError("transconductance and compression point must be finite")
     if transconductance <= 0 or point <= 0:
         raise FitError("transconductance and compression point must be positive")
-    return transconductance * point / tanh_compression_point(compression_db)
+    return transconductance * point / describing_point(compression_db)
 
 
 # ----------------------------------------------------------------------------

@@ -187,9 +187,9 @@ def ook(corner, code, top, osdi):
 
 def sweep(corner, code, top, osdi, prefix):
     bench.deck_figures(corner, "model_sweep", code, [], stem=f"{prefix}_sweep", top=top, osdi=osdi,
-                       writes=[f"sweep_code_{c}.txt" for c in trim.CODES])
+                       writes=[f"sweep_code_{c}" for c in trim.CODES])
     for c in trim.CODES:
-        source = corner.folder / f"sweep_code_{c}.txt"
+        source = corner.folder / f"sweep_code_{c}"
         frequency, _ = tone.read_columns(source, ["gain"])
         if frequency.size != 401:
             raise RecordError(f"{source} holds {frequency.size} points, not 401")

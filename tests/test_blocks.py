@@ -134,9 +134,11 @@ def stage_writer(tmp_path, gm, tank, sign=1.0, exponent=0.55, isat=14e-3):
         vtank = -sign * fit.tank_response(FREQUENCY, r, f0, q) * idrain
         write_ac(tmp_path / f"{name}_ac.txt", FREQUENCY, [vtank, idrain, vgate])
         slope = abs(gm(np.array([7.9e9]))[0])
-        voltage = np.linspace(-1.2, 1.2, 241)
-        write_real(tmp_path / f"{name}_dc.txt", voltage,
-                   [voltage, isat * np.tanh(0.8 * slope * voltage / isat)])
+        time = np.arange(0, 15e-9 + 1e-12, 2.5e-12)
+        step = np.minimum(np.floor(time / 1e-9), 14)
+        voltage = blocks.COMPRESSION_DRIVE * 10 ** (-2 * (1 - step / 14)) * np.sin(2 * np.pi * 7.9e9 * time)
+        write_real(tmp_path / f"{name}_tran.txt", time,
+                   [voltage, 300 * isat * np.tanh(0.8 * slope * voltage / isat)])
         figures = {"stage_current": current, "output_drop": 21.7 * current}
         sweep = np.geomspace(0.7 * current, 1.45 * current, blocks.SWEEP_POINTS)
         for index, value in enumerate(sweep):
@@ -164,8 +166,8 @@ def test_stage_block_of_a_flat_gm(monkeypatch, tmp_path):
     assert result["stage1_p"] == pytest.approx(0.55, rel=1e-6)
     assert result["ratio1"] == pytest.approx(26, rel=1e-9)
     assert result["stage1_iref"] == pytest.approx(26 * DAC[1][6], rel=1e-9)
-    # the tanh compresses at the same gate voltage with the 7.9 GHz gm
-    assert result["stage1_isat"] == pytest.approx(14e-3 / 0.8, rel=1e-3)
+    # the tone's fundamental compresses at the same gate amplitude with the 7.9 GHz gm
+    assert result["stage1_isat"] == pytest.approx(14e-3 / 0.8, rel=0.01)
     tank = abs(fit.tank_response([7.9e9], 270.0, 7.75e9, 2.4)[0])
     assert extra["stage1_gain_db"] == pytest.approx(20 * np.log10(12.6e-3 * tank), abs=1e-9)
 

@@ -257,66 +257,6 @@ def test_ladder_refuses_bad_input(frequency, transfer):
 
 
 # ----------------------------------------------------------------------------
-# Compression
-# ----------------------------------------------------------------------------
-
-VOLTAGE = np.linspace(-1.2, 1.2, 241)
-
-
-def test_tanh_point_of_1db():
-    x = fit.tanh_compression_point(1.0)
-    assert math.tanh(x) / x == pytest.approx(10 ** (-1 / 20), rel=1e-9)
-
-
-def test_compression_of_a_tanh_gives_its_isat():
-    isat, slope = 6e-3, 9.9e-3
-    current = isat * np.tanh(slope * VOLTAGE / isat)
-    point, fitted_slope = fit.compression_point(VOLTAGE, current)
-    assert fitted_slope == pytest.approx(slope, rel=1e-4)
-    assert fit.saturation_current(fitted_slope, point) == pytest.approx(isat, rel=1e-3)
-
-
-def test_isat_follows_the_rf_transconductance():
-    # the compression voltage is kept, so isat scales with the gm it is used with
-    assert fit.saturation_current(12.6e-3, 0.7) == pytest.approx(
-        2 * fit.saturation_current(6.3e-3, 0.7))
-
-
-def test_compression_ignores_offset_and_even_order():
-    isat, slope = 6e-3, 9.9e-3
-    current = isat * np.tanh(slope * VOLTAGE / isat) + 1e-4 + 2e-3 * VOLTAGE ** 2
-    point, _ = fit.compression_point(VOLTAGE, current)
-    assert fit.saturation_current(slope, point) == pytest.approx(isat, rel=1e-3)
-
-
-def test_expansion_has_no_compression_point():
-    with pytest.raises(fit.FitError):
-        fit.compression_point(VOLTAGE, 1e-2 * VOLTAGE + 1e-3 * VOLTAGE ** 3)
-
-
-def test_inverted_transfer_fails():
-    with pytest.raises(fit.FitError):
-        fit.compression_point(VOLTAGE, -6e-3 * np.tanh(VOLTAGE))
-
-
-@pytest.mark.parametrize("voltage, current", [
-    (np.linspace(0.0, 1.2, 121), np.tanh(np.linspace(0.0, 1.2, 121))),   # one side only
-    (VOLTAGE[::-1], np.tanh(VOLTAGE[::-1])),                             # falling sweep
-    (VOLTAGE[:5], np.tanh(VOLTAGE[:5])),                                 # too few
-    (VOLTAGE, np.where(VOLTAGE > 0.5, np.nan, np.tanh(VOLTAGE))),        # not a number
-])
-def test_compression_refuses_bad_input(voltage, current):
-    with pytest.raises(ValueError):
-        fit.compression_point(voltage, current)
-
-
-@pytest.mark.parametrize("gm, point", [(0.0, 0.7), (1e-2, -0.7), (float("nan"), 0.7)])
-def test_saturation_refuses_bad_input(gm, point):
-    with pytest.raises(ValueError):
-        fit.saturation_current(gm, point)
-
-
-# ----------------------------------------------------------------------------
 # Turn-on
 # ----------------------------------------------------------------------------
 
@@ -439,3 +379,54 @@ def test_decay_over_before_the_samples_is_not_resolved():
 def test_decay_refuses_bad_input(time, values, origin):
     with pytest.raises(ValueError):
         fit.exponential_decay(time, values, origin)
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+def fundamental_by_fft(x):
+    phase = 2 * np.pi * np.arange(1024) / 1024
+    spectrum = np.fft.rfft(np.tanh(x * np.sin(phase)))
+    return 2 * abs(spectrum[1]) / 1024 / x
+
+
+def test_describing_point_of_tanh():
+    x = fit.describing_point(1.0)
+    assert fundamental_by_fft(x) == pytest.approx(10 ** (-1 / 20), rel=1e-4)
+    assert fit.describing_point(3.0) > x
+
+
+def stepped_wave(gain_factor, largest=1.6, steps=15, step=1e-9):
+    time = np.arange(0, steps * step + 1e-12, 2.5e-12)
+    index = np.minimum(np.floor(time / step), steps - 1)
+    level = largest * 10 ** (-2 * (1 - index / (steps - 1)))
+    drive = level * np.sin(2 * np.pi * 7.9e9 * time)
+    return time, drive, 5.0 * np.tanh(gain_factor * drive)
+
+
+@pytest.mark.parametrize("gain_factor", [2.0, 4.0])
+def test_stepped_compression_of_a_tanh(gain_factor):
+    time, drive, output = stepped_wave(gain_factor)
+    point, small = fit.stepped_compression(time, drive, output, 7.9e9, 1e-9, 15)
+    assert point == pytest.approx(fit.describing_point(1.0) / gain_factor, rel=0.02)
+    assert small == pytest.approx(5.0 * gain_factor, rel=0.003)
+    assert fit.rf_saturation_current(0.01, point) == pytest.approx(0.01 / gain_factor, rel=0.02)
+
+
+def test_stepped_compression_refuses():
+    time, drive, output = stepped_wave(0.2)
+    with pytest.raises(fit.FitError):
+        fit.stepped_compression(time, drive, output, 7.9e9, 1e-9, 15)
+    time, drive, output = stepped_wave(2.0)
+    with pytest.raises(fit.FitError):
+        fit.stepped_compression(time, drive[::-1].copy(), output, 7.9e9, 1e-9, 15)
+    output[100] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.stepped_compression(time, drive, output, 7.9e9, 1e-9, 15)
+    with pytest.raises(fit.FitError):
+        fit.stepped_compression(time, drive, output, 7.9e9, 1e-9, 16)
+    with pytest.raises(fit.FitError):
+        fit.rf_saturation_current(0.01, -0.1)
+
+
