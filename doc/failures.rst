@@ -279,3 +279,18 @@ A local variable named root gave parse errors and then an internal error of
 OpenVAF, which reserves the name. OpenVAF also compiles for the host's own
 processor unless told otherwise, so make model and the unit tests pass
 --target_cpu generic, and the compiled model runs on any x86-64 host.
+
+3.6 Static compression missed the output swing
+==============================================
+
+The first cut took each stage's saturation current from a .dc sweep of its
+gate voltage, which sees only the input pair. The model's input 1 dB
+compression point then read -14.5 dBm at tt, against about -17.8 dBm for
+the transistors with a 7.9 GHz tone (gain 0.93 dB down at -18 dBm, signoff
+sim runs of 2026-12-22 at code 6), because the drain swing of the cascodes
+into the tanks compresses first. Each stage block now drives its gates with
+a 7.9 GHz tone that steps from 1% to 100% of 1.6 V in 15 steps of 1 ns and
+reads the tank's fundamental at the end of each step, and the tanh's
+saturation current is set so that its fundamental compresses by 1 dB at the
+same amplitude. At tt the stage 1 point moved from 0.72 to 0.40 V and stage
+2's from 0.75 to 0.62 V.

@@ -18,15 +18,18 @@ class SpliceError(ValueError):
 
 
 def csv_table(text, source):
-    """A CSV file as a simple table; its '#' lines become the sentence above it."""
+    """A CSV file as a simple table; its '#' lines become the sentence below it."""
     comments = [line[1:].strip() for line in text.splitlines() if line.startswith("#")]
     rows = list(csv.reader(line for line in text.splitlines() if line and not line.startswith("#")))
     if len(rows) < 2:
         raise SpliceError(f"{source} holds no table")
     if any(len(row) != len(rows[0]) for row in rows):
         raise SpliceError(f"{source}: rows of unequal length")
-    lines = [f".. {comment}" for comment in comments] + [""] if comments else []
-    return "\n".join(lines + table(rows[0], rows[1:]))
+    note = " ".join(comments)
+    lines = table(rows[0], rows[1:])
+    if note:
+        lines += ["", note[0].upper() + note[1:].rstrip(".") + "."]
+    return "\n".join(lines)
 
 
 def splice(document, parts):

@@ -21,7 +21,7 @@ def test_table_has_every_figure_at_every_corner(tmp_path):
     lines = record_plots.records_table(tmp_path, "make records").splitlines()
     assert lines[0].endswith("from make records")
     assert lines[1] == "Figure,tt,ss_hot,ss_cold,ff_cold"
-    assert "Input 1 dB compression, model (dBm),0.5,1.5,2.5,3.5" in lines
+    assert '"Input 1 dB compression, model (dBm)",0.5,1.5,2.5,3.5' in lines
     assert "Transistor gain at the model's P1dB input (dB),0.50,,," in lines
 
 

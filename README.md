@@ -1,6 +1,6 @@
 # goslna UWB receive LNA
 
-goslna's receive LNA is a hard macro for the UWB impulse-radio sensor node on IHP SG13G2. It is a fully differential 7.2 to 8.5 GHz amplifier that drives the on-chip pulse detector (50 fF per side) with at least 24 dB of differential voltage gain. The controller raises Vctrl for 30 ns around each expected OOK pulse, and the LNA draws no drain current for the rest of the 1 us symbol, so that it averages under 400 uW at 1 Mbps. It is built from sg13_lv MOS, cap_cmim and rppd for 1.08 to 1.32 V and -20 to 85 C, and follows the topology of Benamor et al., "A Fully Differential 7.2-8.5GHz LNA for a Self Synchronized and Duty-Cycled UWB OOK Receiver" (IEEE ICUWB 2015), sections III.A to III.C. The gain stages, the cascode switch and the trim DAC are drawn in Magic from the kit's device generators and simulated from their extraction.
+goslna's receive LNA is a hard macro for the UWB impulse-radio sensor node on IHP SG13G2. It is a fully differential 7.2 to 8.5 GHz amplifier that drives the on-chip pulse detector (50 fF per side) with at least 24 dB of differential voltage gain. The controller raises Vctrl for 30 ns around each expected OOK pulse, and the LNA draws no drain current for the rest of the 1 us symbol, so that it averages under 400 uW at 1 Mbps. It is built from sg13_lv MOS, cap_cmim and rppd for 1.08 to 1.32 V and -20 to 85 C, and follows the topology of Benamor et al., "A Fully Differential 7.2-8.5GHz LNA for a Self Synchronized and Duty-Cycled UWB OOK Receiver" (IEEE ICUWB 2015), sections III.A to III.C. The gain stages, the cascode switch and the trim DAC are drawn in Magic from the kit's device generators and simulated from their extraction. A continuous-time Verilog-A model, whose parameters come from block simulations at each corner, stands beside the transistors for the records that are too long for CI. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -112,7 +112,8 @@ The project runs on one Linux machine with the tools below on the PATH. The vers
 | Netgen | 1.5.321 | LVS inside `signoff` |
 | KLayout | 0.30.8 | DRC inside `signoff`, and `make layout-plot` |
 | signoff | 1.6c | The project's sign-off |
-| Python | 3.11, with venv | Command benches, the trim search and the unit tests (NumPy and pytest from requirements.txt) |
+| OpenVAF | OpenVAF-reloaded, as installed (it prints no version) | Compiling the behavioural model (model/lna.va) for ngspice |
+| Python | 3.11, with venv | Command benches, the trim search, the model's fits and the unit tests (NumPy and pytest from requirements.txt) |
 | GNU make, GNU patch | 4.4.1, 2.8 | The targets below, and the planted faults |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -121,7 +122,7 @@ The main job, the whole LNA in transient at the typical corner (trim search, the
 
     make lna
 
-The tests, as CI runs them. The command creates build/venv from requirements.txt on first use, runs the unit tests of the measurements, draws the core with Magic, and runs `signoff run` on every configuration in signoff/:
+The tests, as CI runs them. The command creates build/venv from requirements.txt on first use, compiles the model with OpenVAF, runs the unit tests, draws the core with Magic, and runs `signoff run` on every configuration in signoff/:
 
     make check
 
@@ -143,18 +144,19 @@ The top cell keeps the order `.subckt lna rfp rfn outp outn vctrl trim3 trim2 tr
 
 ## 5 Layout of the repository
 
-The folders below hold the sources. Nothing that a tool writes is committed, except the two pictures in doc/ with their generators.
+The folders below hold the sources. Nothing that a tool writes is committed, except the pictures in doc/ and the generated tables of the datasheet, each with its generator.
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit per block, and the top cell lna.spice |
 | layout/ | Magic Tcl scripts of the four drawn cells, their shared procedures (lib.tcl), the batch driver and the picture generator |
 | models/ | Lumped coil models ind_q15 and ind_q10 |
-| benches/ | ngspice decks: the fixture (package, source, detector load, drives), one deck per figure, the cells' own benches, and the crossing configurations |
-| goslna/ | Trim search, envelope, μ and ladder synthesis, and the command benches that run the decks |
+| model/ | The behavioural model of the LNA in Verilog-A (lna.va) |
+| benches/ | ngspice decks: the fixture (package, source, detector load, drives), one deck per figure, the model's block decks and records, the cells' own benches, and the crossing configurations |
+| goslna/ | Trim search, envelope, μ and ladder synthesis, the model's block runs and fits, the records, the datasheet generators, and the command benches that run the decks |
 | signoff/ | The LNA's configuration of kind models, one configuration of kind analog per drawn cell, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements, test cases and planted faults |
-| doc/ | Design review, failures, and the records of the runs outside CI |
+| doc/ | Datasheet, design review, failures, and the records of the runs outside CI |
 
 ## 6 Notes
 
