@@ -292,6 +292,12 @@ def model(corner, result):
     return figures
 
 
+def records_bench(corner, result):
+    """Records on the model, outside CI (make records)."""
+    from . import records
+    return records.records(corner, result)
+
+
 BENCHES = {
     "gain": gain,
     "match": match,
@@ -306,6 +312,7 @@ BENCHES = {
     "trim_range": trim_range,
     "curves": curves,
     "model": model,
+    "records": records_bench,
 }
 
 

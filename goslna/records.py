@@ -4,7 +4,6 @@
 
 import math
 import shutil
-import sys
 
 import numpy as np
 
@@ -225,25 +224,3 @@ def records(corner, result):
         figures["transistor_at_p1db_db"] = tone_gain(corner, result.code, p1db,
                                                      stem="transistor_tone")
     return figures
-
-
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m goslna.records", file=sys.stderr)
-        return 2
-    try:
-        corner = spice.Corner()
-        result = trim.search(corner)
-        print(result.message())
-        figures = {"picked_code": result.code}
-        figures.update(records(corner, result))
-    except (spice.SpiceError, tone.WaveformError, trim.TrimError, ValueError) as error:
-        print(f"records: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
