@@ -36,7 +36,7 @@ The drawn core is shown below, written by `make layout-plot` (layout/plot.py) fr
 
 ### 2.1 Specification rows
 
-The figures below come from the CI run of this landing on 2026-12-22 (`.ci/run` in a clean clone, which runs `signoff run` on every configuration in signoff/). The four drawn cells are extracted, and the ladder and tanks are schematics with their lumped coils. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
+The figures below come from the CI run of this landing on 2026-12-22 (commit 1f7d059, `.ci/run` in a clean clone, which runs `signoff run` on every configuration in signoff/). Every configuration ended in SIGNOFF PASS. The four drawn cells are extracted, and the ladder and tanks are schematics with their lumped coils. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -47,14 +47,14 @@ The figures below come from the CI run of this landing on 2026-12-22 (`.ci/run` 
 | power | power.average_uw, 3% duty at 1 Mbps | at most 400 uW | 306.7 uW | tt | extracted core, CI run 2026-12-22 |
 | trim | trim.offset_db, 7.9 GHz gain after trim less 28.5 dB | -1 to +1 dB | +0.32 dB | ss_cold sample 7 | extracted core, CI run 2026-12-22 |
 | trim_step | trim.step_max_db, largest step between codes | at most 1 dB | 0.86 dB | tt | extracted core, CI run 2026-12-22 |
-| model | model.error_db, model against transistors at 7.9 GHz | at most 1.5 dB | not measured | | pending: no model yet |
+| model | model.error_db, model against transistors at 7.9 GHz | at most 1.5 dB | 0.070 dB | ss_hot | model and extracted core, CI run 2026-12-22 |
 | function_typical | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.56 dB | tt | extracted core, CI run 2026-12-22 |
 | function | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.00 dB | ss_cold | extracted core, CI run 2026-12-22 |
 | untrimmed (reported) | trim.untrimmed_db, gain at code 6 before trim | none | 27.26 to 30.84 dB | all corners and samples | extracted core, CI run 2026-12-22 |
 | match_stretch | match.s11_max_db | at most -8.5 dB | -16.75 dB | ff_cold | extracted core, CI run 2026-12-22 |
 | noise_stretch | noise.nf_max_db | at most 6.5 dB | 5.07 dB | ss_hot | extracted core, CI run 2026-12-22 |
 
-The trim search picks code 6 at tt and ss_hot, 2 at ss_cold and 7 at ff_cold, and codes 2 to 8 over the mismatch samples. The LNA draws 4.53 mA when on and 120.5 uA when off at tt. The model row, the model's own row and the DAC fault that tests it are not built yet and are listed in signoff/pending.
+The trim search picks code 6 at tt and ss_hot, 2 at ss_cold and 7 at ff_cold, and codes 2 to 8 over the mismatch samples. The LNA draws 4.53 mA when on and 120.5 uA when off at tt. The model's gain lies within 0.03 to 0.07 dB of the transistors at the picked code, and the model settles in 0.87 to 1.65 ns against 0.78 to 1.34 ns for the transistors. The full tables are in the datasheet, section 4.
 
 ### 2.2 Project rows
 
@@ -69,6 +69,7 @@ The project adds the rows below to the same configuration (CI run of 2026-12-22,
 | trim_margin_ff_hot | trim.picked_code, ff at 1.08 V and 85 C | 1 to 14 | 11 | |
 | trim_margin_ss_bcs | trim.picked_code, ss with rppd and cap_cmim at bcs | 1 to 14 | 11 | |
 | trim_margin_ff_wcs | trim.picked_code, ff with rppd and cap_cmim at wcs | 1 to 14 | 3 | |
+| model_step | model.step_max_db, the model's largest gain step between codes | at most 1 dB | 0.80 dB | ff_cold |
 
 ### 2.3 Drawn cells
 
@@ -81,13 +82,15 @@ Each drawn cell has its own configuration of kind analog with the four corners. 
 | lna_switch | cas rise, 10 to 90%, into both stages | at most 150 ps | 84.5 ps at ss_hot | zero errors, match | 54.6 fF |
 | lna_trim_dac | Output current error at code 5, 8 samples | at most 5% | 2.64% at ff_cold sample 6 | zero errors, match | 1334.5 fF |
 
-The ratio limits allow one trim step at code 5 (1/18 of the current), which costs the search at most one code. The planted faults are caught in the same CI run: the halved ladder coil fails match (S11 -1.6 dB at tt in a signoff sim of the patched copy), and the contact dropped in the DAC's mirror array fails lvs of lna_trim_dac.
+The ratio limits allow one trim step at code 5 (1/18 of the current), which costs the search at most one code. The planted faults are caught in the same CI run: the halved ladder coil fails match (S11 -2.52 to -1.02 dB), the DAC's MSB group of four units in place of eight, drawn and in the schematic, fails model_step (1.55 to 1.81 dB), and the contact dropped in the DAC's mirror array fails lvs of lna_trim_dac.
 
 ### 2.4 Curves
 
 The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-22 with the drawn cells extracted.
 
 ![Gain, S11 and noise figure against frequency](doc/curves.png)
+
+The datasheet adds the model's curves from `make records` (doc/model_gain.png, gain_code.png, turn_on.png and large_signal.png): gain at all 16 codes at every corner, gain against code, the turn-on envelope and the large-signal records, each beside the transistors where they were run.
 
 ### 2.5 Runs outside CI
 
@@ -99,6 +102,7 @@ The runs below are make targets whose results are recorded in doc/, misses too.
 | make crossings | Every row holds at ff_hot, ss_bcs and ff_wcs, the picked codes span 3 to 13 over 8 samples | Crossings |
 | make ladder | Synthesis against the measured gate, refinement, and a worst S11 of -15.6 dB over cap_cmim ±10% against Cgs ±4% | Input ladder |
 | make trim-range | Gain exponent, range and replica ratios on the schematic | Trim range run |
+| make records | Run of 2026-12-22, on the model at every corner, with the transistors beside it at tt: gain at all 16 codes, input P1dB -21.0 to -16.7 dBm (transistors 0.96 dB down at the model's tt point), IIP3 -11.9 to -7.7 dBm, a 1 Mbps OOK train, and the trim search on the model within one code of the transistors' | Datasheet, section 10 |
 
 ## 3 Set-up
 
@@ -126,7 +130,7 @@ The tests, as CI runs them. The command creates build/venv from requirements.txt
 
     make check
 
-`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`. Its wall time for this landing was 693 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`. Its wall time for this landing was 1168 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
 
 ## 4 Ports
 
