@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import bench, fit, spice, tone, trim, twoport
+from . import bench, fit, spice, tone, trim, twoport, vamodel
 
 CODES = list(trim.CODES)
 BITS = 4
@@ -230,14 +230,8 @@ def turn_on_block(corner, code, reference_current):
 # All blocks
 # ----------------------------------------------------------------------------
 
-PARAMETERS = (
-    [f"lad_{label}_{key}" for label in "ab" for key in ("n0", "n1", "n2", "d1", "d2")] +
-    [f"stage{stage}_{key}" for key in ("gm", "iref", "p", "isat") for stage in (1, 2)] +
-    ["ratio1", "ratio2"] +
-    [f"tank{stage}_{key}" for stage in (1, 2) for key in ("r", "f0", "q")] + ["tank2_rdc"] +
-    [f"dac{output}_{key}" for output in (1, 2) for key in ("i0", "w0", "w1", "w2", "w3")] +
-    ["iref_r", "iref_i", "sw_tau", "on1_tau", "on2_tau",
-     "kick1_a", "kick2_a", "kick1_tau", "kick2_tau", "sup_off"])
+# the model's own declarations are the list of what the blocks must give
+PARAMETERS = vamodel.PARAMETERS
 
 
 def measure(corner, code):

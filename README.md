@@ -166,4 +166,6 @@ The folders below hold the sources. Nothing that a tool writes is committed, exc
 
 The coil models are included through `[spice] include` and are also listed beside each schematic that uses them, because `signoff` requires every subcircuit of a schematic to be found in its files. ngspice therefore reports each coil model's second definition as ignored, and both copies are the same file.
 
+The model bench and the records load build/model/lna.osdi through the .spiceinit that goslna/spice.py writes in their run folder, because `signoff` hands a command bench only its header and netlist. The same file is listed in `[spice] osdi` of signoff/lna.toml, which serves the plain decks.
+
 The cells' own benches (the copy ratios and the cas rise time) load their cell with kit transistors of the sizes of the next stage, because `signoff` does not judge a row whose deck uses a cell without layout in that configuration. Those benches repeat the device sizes of the stages, the ladder's Rb1 and the tanks' Rb2 and coils, and must follow them when they change.
