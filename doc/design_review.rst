@@ -89,7 +89,7 @@ The findings of the first review are listed below.
      - Short search transients from the on-state operating point in one
        ngspice session, the 16-code sweep in seedless runs only.
      - Wall time of .ci/run, recorded in the README (188 s on 8 cores for
-       the first landing, 1168 s with the extracted core, the model bench
+       the first landing, 1178 s with the extracted core, the model bench
        and its fault on 2026-12-22).
 
 1.2 Second review

@@ -82,3 +82,14 @@ def test_bench_includes_become_absolute():
     assert body[0] == ".param code=5"
     includes = [line for line in body if line.lower().startswith(".include")]
     assert includes and all(str(spice.BENCHES) in line for line in includes)
+
+
+def test_spiceinit_loads_the_project_model(tmp_path):
+    model = tmp_path / "lna.osdi"
+    model.write_bytes(b"\0")
+    spice.write_spiceinit(tmp_path, [model])
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert lines[-1] == f"osdi {model.resolve()}"
+    with pytest.raises(spice.SpiceError, match="missing OSDI"):
+        spice.write_spiceinit(tmp_path, [tmp_path / "absent.osdi"])

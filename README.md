@@ -36,7 +36,7 @@ The drawn core is shown below, written by `make layout-plot` (layout/plot.py) fr
 
 ### 2.1 Specification rows
 
-The figures below come from the CI run of this landing on 2026-12-22 (commit 1f7d059, `.ci/run` in a clean clone, which runs `signoff run` on every configuration in signoff/). Every configuration ended in SIGNOFF PASS. The four drawn cells are extracted, and the ladder and tanks are schematics with their lumped coils. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
+The figures below come from the CI run of this landing on 2026-12-22 (commit 37e4c66, `.ci/run` in a clean clone, which runs `signoff run` on every configuration in signoff/). Every configuration ended in SIGNOFF PASS. The four drawn cells are extracted, and the ladder and tanks are schematics with their lumped coils. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ The tests, as CI runs them. The command creates build/venv from requirements.txt
 
     make check
 
-`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`. Its wall time for this landing was 1168 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`. Its wall time for this landing was 1178 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
 
 ## 4 Ports
 
