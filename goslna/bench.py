@@ -262,9 +262,6 @@ def model(corner, result):
     from . import blocks, vamodel
 
     measured = blocks.measure(corner, result.code)
-    missing = [name for name in vamodel.PARAMETERS if name not in measured]
-    if missing:
-        raise ValueError("block runs gave no " + ", ".join(missing))
     top = corner.folder / "lna_model.spice"
     vamodel.write_top({name: measured[name] for name in vamodel.PARAMETERS}, top)
     osdi = [vamodel.osdi_path()]

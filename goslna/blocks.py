@@ -29,7 +29,7 @@ TURN_ON_VECTORS = ["vctl", "vcas", "stage1", "stage2", "supply"]
 UNCONVERGED = re.compile(r"transient op started", re.IGNORECASE)
 
 
-class BlockError(RuntimeError):
+class BlockError(spice.SpiceError):
     """A block simulation whose result cannot be used."""
 
 

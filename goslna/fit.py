@@ -319,8 +319,8 @@ def stepped_compression(time, drive, output, frequency, step, steps, compression
     times, from small signal. Each step is read over its last four periods,
     after the output has settled, and the first gives the small-signal gain.
     The point is interpolated in the square of the amplitude, in which a
-    weak compression is linear. Returns (amplitude
-    at the compression point, small-signal gain).
+    weak compression is linear. Returns (amplitude at the compression point,
+    small-signal gain).
     """
     if steps < 3 or not step >= 6 / frequency:
         raise FitError("need three or more steps, each six periods long or more")
@@ -405,11 +405,7 @@ def smooth(values, width):
     values = finite_array(values, "values")
     if width < 1 or values.size < 4 * width:
         raise FitError("smoothing width does not suit the waveform")
-    whole = int(math.floor(width))
-    if whole % 2 == 0:
-        whole -= 1
-    end = (width - whole) / 2
-    box = np.concatenate(([end], np.ones(whole), [end])) / width
+    box = tone.period_kernel(width)
     kernel = np.convolve(box, box)
     half = kernel.size // 2
     padded = np.concatenate([np.full(half, values[0]), values, np.full(half, values[-1])])

@@ -6,8 +6,7 @@ import sys
 from pathlib import Path
 
 from . import spice, vamodel
-
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+from .plots import CORNERS
 FIGURES = ("picked_code", "gain_db", "gain_transistor_db", "error_db", "step_max_db",
            "settle_ns", "settle_transistor_ns")
 

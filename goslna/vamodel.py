@@ -6,10 +6,10 @@ import math
 import re
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from .spice import ROOT, TOP_CELL
+
 SOURCE = ROOT / "model" / "lna.va"
 OSDI = ROOT / "build" / "model" / "lna.osdi"
-TOP_CELL = ROOT / "circuits" / "lna.spice"
 MODULE = "lna_model"
 
 DECLARATION = re.compile(
