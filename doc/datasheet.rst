@@ -48,7 +48,7 @@ trim0 iref vdd vss``. Its ports are listed below.
 Port           Direction  Description
 =============  =========  =====================================================
 rfp, rfn       input      RF input, 100 ohm differential, AC-coupled by the ladder
-outp, outn     output     To the pulse detector, DC at vdd less 21 mV at tt
+outp, outn     output     To the pulse detector, DC at vdd less 21 mV at tt (model bench, CI run of 2026-12-22)
 vctrl          input      Power switch, high = on, CMOS levels, 100 ps edges
 trim3..trim0   input      Trim code, static CMOS levels, trim3 is the MSB
 iref           input      20 uA reference current into the macro
@@ -464,7 +464,8 @@ The cas rise is the row of signoff/lna_switch.toml, the cell loaded with the
 cascode gates of both stages. The settling time runs from the 50% point of
 the Vctrl edge to the last time that the envelope at 7.9 GHz lies outside
 ±10% of its final value, and is limited by the decay of the stage 1 gate
-kick through Rb1 (about 1.1 ns). The supply current off is that of the DAC,
+kick through Rb1 (kick1_tau of 1.13 ns at tt in the model bench of the same run,
+section 9.2). The supply current off is that of the DAC,
 the replicas and the reference, which stay on.
 
 7 Trim
@@ -836,7 +837,7 @@ make records        Section 10 of this datasheet
 ---------------
 
 signoff/pending lists what is not met, and CI prints it. One item is open.
-make mc, with 40 samples at each corner, found one sample at ss_cold whose
+make mc of 2026-12-22, with 40 samples at each corner, found one sample at ss_cold whose
 search picks code 0, 0.11 dB below the target, which leaves no code of reach
 below it (project item trim_margin_mc). The trim row itself holds there, and
 the row trim_margin holds in CI with its 8 samples.
