@@ -53,11 +53,11 @@ signoff: venv layout model
 # ----------------------------------------------------------------------------
 
 # whole LNA in transient at the typical corner
-lna: venv layout
+lna: venv layout model
 	signoff sim $(CONFIG) function --corner tt
 
 # one bench at one corner: make bench BENCH=gain CORNER=ss_hot
-bench: venv layout
+bench: venv layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -102,7 +102,7 @@ layout-plot: layout
 
 # gate impedance at each corner, then synthesis, refinement and tolerance
 LADDER_C12_FF ?= 50
-ladder: venv layout
+ladder: venv layout model
 	rm -rf build/ladder
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) gate_impedance --corner $$corner --out build/ladder/$$corner || exit 1; \
@@ -112,7 +112,7 @@ ladder: venv layout
 	  > build/ladder/ladder.log || { cat build/ladder/ladder.log; exit 1; }
 	cat build/ladder/ladder.log
 
-trim-range: venv layout
+trim-range: venv layout model
 	mkdir -p build
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim_range --corner $$corner --schematic --samples 8 || exit 1; \
@@ -123,7 +123,7 @@ trim-range: venv layout
 MC_SAMPLES ?= 40
 JOBS       ?= 4
 # every run goes to its end, and a missed row fails the target afterwards
-mc: venv layout
+mc: venv layout model
 	rm -rf build/mc
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) trim --corner $$corner --samples $(MC_SAMPLES) -j $(JOBS) \
@@ -140,7 +140,7 @@ CROSSINGS    := ff_hot,ss_bcs,ff_wcs
 CROSS_RUNS   := "lna gain match settle" "lna trim --samples 8" "lna_stage1 stage1_ratio" \
                 "lna_stage2 stage2_ratio" "lna_switch switch_rise" "lna_trim_dac dac_code5"
 
-crossings: venv layout
+crossings: venv layout model
 	rm -rf build/crossings
 	index=0; for run in $(CROSS_RUNS); do \
 	  set -- $$run; config=$$1; shift; index=$$((index + 1)); \
@@ -179,7 +179,7 @@ datasheet: venv layout
 	  pins=build/pins.csv model=build/model_table.csv
 
 # datasheet curves, doc/curves.png
-plots: venv layout
+plots: venv layout model
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plots.txt
 	rm -rf build/curves
 	for corner in $(CORNERS); do \
