@@ -1,39 +1,12 @@
 * ----------------------------------------------------------------------------
-* fixture.sp    Package, source, drives and detector load around the LNA
+* fixture.sp    Harness with the trim code held by static drives
 * ----------------------------------------------------------------------------
-* Each bench sets .param code, nsign and rref, and drives sp (source EMF of
-* the p side, from sref) and vctrl_s (control before its 100 ohm). The n
-* side EMF is nsign times the p side, so with nsign = -1 the differential
-* EMF is 2·v(sp,sref). rref ties the source to board ground, 1 mohm for a
-* grounded source and 1 Gohm for one whose common mode is left open.
+* Each bench sets .param code besides those of the harness.
 
-* package
-Vboard  vdd_board 0         {vdd}
-Lpkg    vdd_board vdd_pkg   3n
-Rpkg    vdd_pkg   vddi      1
-Cdec    vddi      vssi      350p
-Lgnd    vssi      0         1n
+.include harness.sp
 
-* 100 ohm differential source
-Rref    sref 0    {rref}  noisy=0
-Esn     sn   sref sp sref {nsign}
-Rsp     sp   rfp  50     noisy=0
-Rsn     sn   rfn  50     noisy=0
-
-* control, trim bits and reference
-Rctrl   vctrl_s vctrl 100
+* trim bits from .param code
 Vtrim3  t3s  vssi  {vdd*floor(code/8)}
 Vtrim2  t2s  vssi  {vdd*(floor(code/4)-2*floor(code/8))}
 Vtrim1  t1s  vssi  {vdd*(floor(code/2)-2*floor(code/4))}
 Vtrim0  t0s  vssi  {vdd*(code-2*floor(code/2))}
-Rtrim3  t3s  trim3 1k
-Rtrim2  t2s  trim2 1k
-Rtrim1  t1s  trim1 1k
-Rtrim0  t0s  trim0 1k
-Iref    vddi iref  20u
-
-* detector load
-Cdetp   outp vssi  50f
-Cdetn   outn vssi  50f
-
-xdut rfp rfn outp outn vctrl trim3 trim2 trim1 trim0 iref vddi vssi lna
