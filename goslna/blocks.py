@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import bench, fit, spice, tone, trim, twoport, vamodel
+from . import decks, fit, spice, tone, trim, twoport, vamodel
 
 CODES = list(trim.CODES)
 BITS = 4
@@ -21,7 +21,7 @@ COMPRESSION_STEPS = 15
 
 # Turn-on windows, in ns of the deck's time. Vctrl rises at 1 ns.
 BEFORE_WINDOW_NS = (0.2, 0.9)
-FINAL_WINDOW_NS = bench.FINAL_WINDOW_NS
+FINAL_WINDOW_NS = decks.FINAL_WINDOW_NS
 KICK_END_NS = 15.0
 TURN_ON_VECTORS = ["vctl", "vcas", "stage1", "stage2", "supply"]
 
@@ -34,7 +34,7 @@ class BlockError(spice.SpiceError):
 
 
 def run(corner, name, code, expected=(), extra=None, writes=()):
-    figures = bench.deck_figures(corner, name, code, list(expected), extra, writes=writes)
+    figures = decks.deck_figures(corner, name, code, list(expected), extra, writes=writes)
     log = corner.folder / f"{name}.log"
     if UNCONVERGED.search(log.read_text()):
         raise BlockError(f"{name}: an operating point needed a transient (log {log})")
@@ -168,7 +168,7 @@ def turn_on(time, wave, vdd, reference_current):
         raise BlockError("Vctrl edge lies outside the windows")
 
     def levels(values):
-        return (bench.window_mean(time, values, *before), bench.window_mean(time, values, *after))
+        return (decks.window_mean(time, values, *before), decks.window_mean(time, values, *after))
 
     result, extra = {}, {}
     initial, final = levels(wave["vcas"])

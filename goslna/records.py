@@ -7,7 +7,7 @@ import shutil
 
 import numpy as np
 
-from . import bench, spice, tone, trim
+from . import agreement, decks, spice, tone, trim, vamodel
 
 REFERENCE_OHM = 100.0
 SECOND_TONE = 7.95e9
@@ -136,7 +136,7 @@ def band_at(frequency, power_db, drop_db=10.0):
 def tone_run(corner, code, amplitude, stop, second=0.0, top=spice.TOP_CELL, osdi=(), stem="tone"):
     params = {"vs": amplitude, "vs2": second, "ftone": trim.FREQUENCY,
               "ftone2": SECOND_TONE, "tstop": stop}
-    bench.deck_figures(corner, "model_tone", code, [], params, stem=stem, top=top, osdi=osdi,
+    decks.deck_figures(corner, "model_tone", code, [], params, stem=stem, top=top, osdi=osdi,
                        writes=["tone_wave.txt"])
     return tone.read_columns(corner.folder / "tone_wave.txt", ["vout"])
 
@@ -171,7 +171,7 @@ def intercept(corner, code, top, osdi):
 
 
 def ook(corner, code, top, osdi):
-    bench.deck_figures(corner, "model_ook", code, [], {"vs": OOK_EMF, "ftone": trim.FREQUENCY},
+    decks.deck_figures(corner, "model_ook", code, [], {"vs": OOK_EMF, "ftone": trim.FREQUENCY},
                        stem="model_ook", top=top, osdi=osdi, writes=["ook_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "ook_wave.txt", ["vout"])
     if time[-1] < OOK_SYMBOLS * 1e-6 * 0.999:
@@ -185,7 +185,7 @@ def ook(corner, code, top, osdi):
 
 
 def sweep(corner, code, top, osdi, prefix):
-    bench.deck_figures(corner, "model_sweep", code, [], stem=f"{prefix}_sweep", top=top, osdi=osdi,
+    decks.deck_figures(corner, "model_sweep", code, [], stem=f"{prefix}_sweep", top=top, osdi=osdi,
                        writes=[f"sweep_code_{c}" for c in trim.CODES])
     for c in trim.CODES:
         source = corner.folder / f"sweep_code_{c}"
@@ -197,9 +197,7 @@ def sweep(corner, code, top, osdi, prefix):
 
 def records(corner, result):
     """The model bench first (it writes the model of this run), then the records on it."""
-    from . import vamodel
-
-    figures = bench.model(corner, result)
+    figures = agreement.model(corner, result)
     top = corner.folder / "lna_model.spice"
     osdi = [vamodel.osdi_path()]
 
@@ -210,9 +208,9 @@ def records(corner, result):
     figures.update(ook(corner, result.code, top, osdi))
     model_search = trim.search(corner, top=top, osdi=osdi, stem="model_search")
     figures.update({"model_code": model_search.code, "model_offset_db": model_search.offset_db})
-    transistor = bench.function(corner, result)
+    transistor = decks.function(corner, result)
     shutil.move(corner.folder / "function_wave.txt", corner.folder / "transistor_function_wave.txt")
-    model = bench.function(corner, result, top, osdi, "model_function")
+    model = decks.function(corner, result, top, osdi, "model_function")
     figures.update({"function_gain_db": model["gain_db"],
                     "function_transistor_db": transistor["gain_db"]})
 

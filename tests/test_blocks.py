@@ -101,7 +101,7 @@ def test_run_refuses_an_operating_point_from_a_transient(monkeypatch, tmp_path):
         (corner.folder / f"{name}.log").write_text((CASES / "blocks_transient_op.log").read_text())
         return {}
 
-    monkeypatch.setattr(blocks.bench, "deck_figures", deck_figures)
+    monkeypatch.setattr(blocks.decks, "deck_figures", deck_figures)
     with pytest.raises(blocks.BlockError):
         blocks.run(SimpleNamespace(folder=tmp_path), "model_dac", 6)
 
@@ -111,7 +111,7 @@ def test_run_accepts_a_clean_log(monkeypatch, tmp_path):
         (corner.folder / f"{name}.log").write_text((CASES / "blocks_dac_tt.log").read_text())
         return {"dac1_0": 3.2657e-05}
 
-    monkeypatch.setattr(blocks.bench, "deck_figures", deck_figures)
+    monkeypatch.setattr(blocks.decks, "deck_figures", deck_figures)
     assert blocks.run(SimpleNamespace(folder=tmp_path), "model_dac", 6) == {"dac1_0": 3.2657e-05}
 
 

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# agreement.py    Behavioural model against the transistors
+# ----------------------------------------------------------------------------
+
+from . import blocks, decks, tone, trim, vamodel
+
+
+def model(corner, result):
+    """Parameters from block runs at this corner, then the model beside the transistors.
+
+    The blocks are simulated at the code that the search picked on the
+    transistors, the model is written into this run's folder, and both are
+    taken at 7.9 GHz by .ac at that code.
+    """
+    measured = blocks.measure(corner, result.code)
+    top = corner.folder / "lna_model.spice"
+    vamodel.write_top({name: measured[name] for name in vamodel.PARAMETERS}, top)
+    osdi = [vamodel.osdi_path()]
+
+    names = [f"code_gain_{code}" for code in trim.CODES]
+    sweep = decks.deck_figures(corner, "trim", decks.NOMINAL_CODE, names, stem="model_codes",
+                               top=top, osdi=osdi)
+    model_gains = [sweep[name] for name in names]
+    transistor = decks.deck_figures(corner, "gain", result.code, ["gain_7g9_db"], stem="model_gain")
+
+    decks.deck_figures(corner, "model_settle", result.code, [], decks.tone_params(), top=top,
+                       osdi=osdi, writes=["model_settle_wave.txt"])
+    time, wave = tone.read_columns(corner.folder / "model_settle_wave.txt", ["vctl", "vout"])
+    model_settle = decks.settle_figures(time, wave, corner.vdd)
+    transistor_settle = decks.settle(corner, result)
+
+    gain = model_gains[result.code]
+    figures = {"error_db": abs(gain - transistor["gain_7g9_db"]),
+               "gain_db": gain,
+               "gain_transistor_db": transistor["gain_7g9_db"],
+               "step_max_db": decks.max_step(model_gains),
+               "range_db": model_gains[-1] - model_gains[0],
+               "settle_ns": model_settle["settle_ns"],
+               "settle_transistor_ns": transistor_settle["settle_ns"]}
+    figures.update({f"param_{name}": measured[name] for name in vamodel.PARAMETERS})
+    return figures
