@@ -504,14 +504,25 @@ def generate(config, folder, run, command, root=None):
     return render(configuration, summaries, label, run, command)
 
 
+def run_folder_name(folder):
+    """The run folder below the root of the project that made it, so that no
+    machine's own path is written into the datasheet."""
+    folder = Path(folder).resolve()
+    for ancestor in folder.parents:
+        if (ancestor / CONFIG).is_file():
+            return folder.relative_to(ancestor).as_posix()
+    raise DatasheetError(f"the run folder {folder} lies in no project with {CONFIG}")
+
+
 def main(argv):
     if len(argv) not in (4, 5):
         print(f"usage: python3 -m goslna.datasheet RUN_FOLDER OUTPUT.rst RUN_NAME [CONFIG, default {CONFIG}]",
               file=sys.stderr)
         return 2
     config = argv[4] if len(argv) == 5 else CONFIG
-    command = shlex.join(["python3", "-m", "goslna.datasheet"] + argv[1:])
     try:
+        command = shlex.join(["python3", "-m", "goslna.datasheet", run_folder_name(argv[1])]
+                             + argv[2:])
         text = generate(config, argv[1], argv[3], command)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
