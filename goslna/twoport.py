@@ -50,9 +50,21 @@ def mu_factors(s):
     return source, load
 
 
-def worst_mu(frequency, s):
-    """Lowest of mu and mu' over frequency, and where it lies."""
+def worst_mu(frequency, s, where=None):
+    """Lowest of mu and mu' over frequency, or over the points that where selects, and where it lies."""
     source, load = mu_factors(s)
     lowest = np.minimum(source, load)
+    if where is not None:
+        where = np.asarray(where, dtype=bool)
+        if where.shape != lowest.shape:
+            raise WaveformError("selection and frequencies differ in length")
+        if not np.any(where):
+            raise WaveformError("no frequency selected for mu")
+        lowest = np.where(where, lowest, np.inf)
     index = int(np.argmin(lowest))
     return float(lowest[index]), float(frequency[index])
+
+
+def gain_above_unity(s):
+    """Frequencies where the transducer gain |S21|² exceeds 0 dB."""
+    return np.abs(s[:, 1, 0]) > 1

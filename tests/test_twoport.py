@@ -57,6 +57,30 @@ def test_worst_is_the_lowest_either_order():
     assert low_first[0] < 1
 
 
+def test_worst_over_gain_skips_the_passive_points_either_order():
+    attenuator = [[0.0, 0.5], [0.5, 0.0]]
+    amplifier = [[0.3, 0.05], [4.0, 0.2]]
+    frequency = np.array([1e9, 2e9])
+    for order in ((attenuator, amplifier), (amplifier, attenuator)):
+        s = np.array(order)
+        selected = twoport.gain_above_unity(s)
+        assert list(selected) == [item is amplifier for item in order]
+        lowest, where = twoport.worst_mu(frequency, s, selected)
+        expected = min(value[selected][0] for value in twoport.mu_factors(s))
+        assert lowest == pytest.approx(expected)
+        assert where == frequency[selected][0]
+        assert lowest != pytest.approx(4.0)
+
+
+def test_worst_over_an_empty_or_short_selection_fails():
+    s = np.array([[[0.0, 0.5], [0.5, 0.0]]] * 2)
+    frequency = np.array([1e9, 2e9])
+    with pytest.raises(tone.WaveformError):
+        twoport.worst_mu(frequency, s, [False, False])
+    with pytest.raises(tone.WaveformError):
+        twoport.worst_mu(frequency, s, [True])
+
+
 def test_excitations_that_repeat_fail():
     s = np.array([[0.1, 0.0], [2.0, 0.1]])
     first, _ = excitations(s, (100.0, 100.0))
