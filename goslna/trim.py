@@ -115,6 +115,28 @@ def pick_code(measure, target=TARGET_DB):
     return TrimResult(code, probes[code], target, "", probes)
 
 
+def code_below(result):
+    """Largest code whose gain lies below the result's target, from its probes.
+
+    A search ends on a bracket of adjacent probed codes, so this is the
+    bracket's lower code. It is 0 when the search pinned low and 15 when it
+    pinned high, as the on-chip search's rule gives.
+    """
+    gains = result.probes
+    if not gains or any(code not in CODES for code in gains):
+        raise TrimError("search result without probes of valid codes")
+    if result.pinned == "low":
+        return CODES[0]
+    below = [code for code, gain in gains.items() if gain < result.target_db]
+    if not below:
+        raise TrimError("no probed code lies below the target of an unpinned search")
+    code = max(below)
+    above = [other for other, gain in gains.items() if gain >= result.target_db]
+    if code != CODES[-1] and (not above or min(above) != code + 1):
+        raise TrimError(f"the probes do not bracket the target next to code {code}")
+    return code
+
+
 def interpolate(low, high, gain_low, gain_high, target):
     """Code between low and high where the gain would reach target.
 

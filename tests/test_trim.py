@@ -95,6 +95,41 @@ def test_pinned_low_says_so():
     assert "pinned at code 0" in result.message()
 
 
+def test_code_below_is_the_lower_code_of_the_bracket():
+    # the nearest code to 28.5 dB is 11, the on-chip rule at 28.95 dB gives 13
+    gains = [25.0, 25.4, 25.8, 26.2, 26.6, 27.0, 27.35, 27.65, 27.9, 28.1,
+             28.25, 28.40, 28.62, 28.84, 29.05, 29.2]
+    assert trim.pick_code(lambda code: gains[code], 28.5).code == 11
+    result = trim.pick_code(lambda code: gains[code], 28.95)
+    assert trim.code_below(result) == 13
+    assert result.code == 14
+
+
+def test_code_below_from_the_nearer_code_either_side():
+    gains = [20.0 + 0.6 * code for code in trim.CODES]
+    below = trim.pick_code(lambda code: gains[code], 23.1)
+    above = trim.pick_code(lambda code: gains[code], 23.5)
+    assert (below.code, above.code) == (5, 6)
+    assert trim.code_below(below) == trim.code_below(above) == 5
+
+
+def test_code_below_at_the_ends():
+    gains = [20.0 + 0.6 * code for code in trim.CODES]
+    assert trim.code_below(trim.pick_code(lambda code: gains[code], 19.0)) == 0
+    assert trim.code_below(trim.pick_code(lambda code: gains[code], 40.0)) == 15
+    assert trim.code_below(trim.pick_code(lambda code: gains[code], 20.3)) == 0
+
+
+def test_code_below_without_a_bracket_fails():
+    result = trim.TrimResult(5, 23.0, 23.3, "", {0: 20.0, 5: 23.0, 15: 29.0})
+    with pytest.raises(trim.TrimError):
+        trim.code_below(result)
+    with pytest.raises(trim.TrimError):
+        trim.code_below(trim.TrimResult(5, 23.0, 23.3, "", {}))
+    with pytest.raises(trim.TrimError):
+        trim.code_below(trim.TrimResult(5, 23.0, 19.0, "", {0: 20.0, 15: 29.0}))
+
+
 def test_falling_gain_fails():
     with pytest.raises(trim.TrimError, match="does not rise"):
         trim.pick_code(linear(30.0, -0.5), 28.5)
