@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# sta.tcl    Routed slack of the trim search at one corner
+# ----------------------------------------------------------------------------
+
+set results $::env(SEARCH_RESULTS)
+set reports $::env(SEARCH_REPORTS)
+
+read_liberty $::env(SEARCH_LIBERTY)
+read_verilog $results/6_final.v
+link_design lna_trim_search
+
+set ::clock_tree_built 1
+read_sdc $::env(SEARCH_SDC)
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# the SPEF goes last, since a load set after it is timed wrongly until it is read again
+read_spef $results/6_final.spef
+
+check_setup -verbose > $reports/check.rpt
+report_parasitic_annotation > $reports/annotation.rpt
+report_checks -path_delay max -group_path_count 1 -digits 4 > $reports/setup.rpt
+report_checks -path_delay min -group_path_count 1 -digits 4 > $reports/hold.rpt
+puts "cells = [llength [get_cells *]]"
+exit
