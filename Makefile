@@ -20,7 +20,7 @@ export PDK      := ihp-sg13g2
 # the command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff venv model lna bench layout ladder trim-range mc crossings records record-plots plots layout-plot datasheet clean
+.PHONY: check test signoff venv model lna bench layout ladder trim-range mc crossings records record-plots plots layout-plot datasheet search-plot clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -60,16 +60,27 @@ lna: venv layout model
 bench: venv layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# trim search through the kit's OpenROAD flow, then OpenSTA at slow and fast
+.PHONY: flow
+flow: venv
+	signoff sim $(CONFIG) search_flow --corner tt
+
 # ----------------------------------------------------------------------------
 # Behavioural model, compiled from source
 # ----------------------------------------------------------------------------
 
 # generic code, since a native build may not run on another CI host
-model: build/model/lna.osdi
+model: build/model/lna.osdi build/model/step_limit.osdi
 
 build/model/lna.osdi: model/lna.va
 	mkdir -p build/model
 	openvaf --target_cpu generic $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	test -s $@
+
+# time step limiter of the closed-loop benches
+build/model/step_limit.osdi: benches/step_limit.va
+	mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@ >build/model/step_limit.log 2>&1 || { cat build/model/step_limit.log; exit 1; }
 	test -s $@
 
 # ----------------------------------------------------------------------------
@@ -137,7 +148,7 @@ mc: venv layout model
 # benches/crossings/corners.toml. Every run goes to its end, and one that
 # fails or misses a row fails the target afterwards.
 CROSSINGS    := ff_hot,ss_bcs,ff_wcs
-CROSS_RUNS   := "lna gain match settle" "lna trim --samples 8" "lna_stage1 stage1_ratio" \
+CROSS_RUNS   := "lna gain match settle function" "lna trim --samples 8" "lna_stage1 stage1_ratio" \
                 "lna_stage2 stage2_ratio" "lna_switch switch_rise" "lna_trim_dac dac_code5"
 
 crossings: venv layout model
@@ -188,6 +199,14 @@ plots: venv layout model
 	  cp build/signoff/lna.sim.curves/spec/curves/$$corner/curves_*.txt build/curves/$$corner/; \
 	done
 	$(PYTHON) -m goslna.plots build/curves doc/curves.png "drawn cells extracted, make plots, $$(date +%F)"
+
+# timing picture of one search on the extracted core at tt, doc/search_timing.png
+search-plot: venv layout model
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-plots.txt
+	rm -rf build/search_plot
+	signoff sim $(CONFIG) function --corner tt --out build/search_plot
+	$(PYTHON) -m goslna.search_plot build/search_plot/spec/function/tt/search_loop_wave.txt \
+	  doc/search_timing.png "extracted core at tt, make search-plot, $$(date +%F)"
 
 clean:
 	rm -rf build

@@ -4,7 +4,11 @@
 
 import sys
 
-from . import agreement, decks, records, spice, tone, trim
+from . import agreement, decks, records, search, spice, tone, trim
+
+# The function bench's Python search aims at the detector's threshold, so
+# that its reference code follows the on-chip search's rule
+SEARCH_TARGETS = {"function": search.THRESHOLD_DB}
 
 BENCHES = {
     "gain":        decks.gain,
@@ -13,7 +17,7 @@ BENCHES = {
     "trim":        decks.trim_row,
     "trim_sweep":  decks.trim_sweep,
     "settle":      decks.settle,
-    "function":    decks.function,
+    "function":    search.function,
     "power":       decks.power,
     "stability":   decks.stability,
     "settle_open": decks.settle_open,
@@ -31,7 +35,8 @@ def main(argv):
     try:
         corner = spice.Corner()
         extra = [decks.NOMINAL_CODE] if argv[1] == "trim" else []
-        result = trim.search(corner, extra_codes=extra)
+        target = SEARCH_TARGETS.get(argv[1], trim.TARGET_DB)
+        result = trim.search(corner, target, extra_codes=extra)
         print(result.message())
         figures = {"picked_code": result.code}
         figures.update(BENCHES[argv[1]](corner, result))

@@ -172,18 +172,26 @@ def port_quantities(v, sign):
 
 
 def function(corner, result, top=spice.TOP_CELL, osdi=(), stem=None):
+    """The pulse at a fixed code; the closed loop of the function rows is in search.py."""
     params = tone_params()
     params["tpulse"] = f"{(EDGE_NS + PULSE_DELAY_NS):.4g}n"
     deck_figures(corner, "function", result.code, [], params, stem=stem, top=top, osdi=osdi,
                  writes=["function_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "function_wave.txt", ["vctl", "vout"])
-    edge = tone.rising_edge(time, wave["vctl"], corner.vdd / 2)
-    shape = tone.envelope(time, wave["vout"], trim.FREQUENCY)
+    return {"gain_db": pulse_gain_db(time, wave["vctl"], wave["vout"], corner.vdd)}
+
+
+def pulse_gain_db(time, control, output, vdd):
+    """Peak envelope 4 to 9 ns after the control edge, in dB over the pulse's half EMF."""
+    edge = tone.rising_edge(time, control, vdd / 2)
+    shape = tone.envelope(time, output, trim.FREQUENCY)
     window = (time >= edge + 4e-9) & (time <= edge + 9e-9) & np.isfinite(shape)
     if not np.any(window):
         raise tone.WaveformError("no envelope points around the pulse")
     peak = float(np.max(shape[window]))
-    return {"gain_db": 20 * math.log10(peak / (trim.TONE_EMF / 2))}
+    if peak <= 0:
+        raise tone.WaveformError("no pulse at the output")
+    return 20 * math.log10(peak / (trim.TONE_EMF / 2))
 
 
 def power(corner, result):

@@ -80,6 +80,7 @@ module lna_trim_search (
             state       <= IDLE;
             code        <= NOMINAL_CODE;
             bit_index   <= 2'd3;
+            busy        <= 1'b0;
             done        <= 1'b0;
             pinned_low  <= 1'b0;
             pinned_high <= 1'b0;
@@ -88,6 +89,7 @@ module lna_trim_search (
                 IDLE:
                     if (start_edge) begin
                         state       <= APPLY;
+                        busy        <= 1'b1;
                         done        <= 1'b0;
                         pinned_low  <= 1'b0;
                         pinned_high <= 1'b0;
@@ -119,6 +121,7 @@ module lna_trim_search (
                         end else begin
                             code        <= kept;
                             pinned_high <= (kept == 4'd15);
+                            busy        <= 1'b0;
                             done        <= 1'b1;
                             state       <= IDLE;
                         end
@@ -128,16 +131,19 @@ module lna_trim_search (
                 TEST_ZERO:
                     if (sample) begin
                         pinned_low <= above_now;
+                        busy       <= 1'b0;
                         done       <= 1'b1;
                         state      <= IDLE;
                     end
 
-                default:
+                default: begin
                     state <= IDLE;
+                    busy  <= 1'b0;
+                end
             endcase
         end
 
+    // busy has its own flop, since a decode of two state bits can glitch
     assign trim = code;
-    assign busy = (state != IDLE);
 
 endmodule
