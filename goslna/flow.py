@@ -111,13 +111,41 @@ def antenna_violations(report, log):
     return nets
 
 
-def check_annotation(text, where):
+def check_annotation(text, connected, where):
+    """Every driver has parasitics, except one whose output is connected to
+    nothing (the clock tree's dummy loads); returns how many of those.
+
+    text is report_parasitic_annotation -report_unannotated, and connected
+    the names of every output pin that the routed netlist connects.
+    """
+    unconnected = 0
     for kind in ("unannotated", "partially unannotated"):
-        found = re.search(rf"^Found (\d+) {kind} drivers\.$", text, re.MULTILINE)
+        found = re.search(rf"^Found (\d+) {kind} drivers\.$\n((?: \S+\n)*)", text + "\n",
+                          re.MULTILINE)
         if not found:
             raise FlowError(f"{where}: no count of {kind} drivers")
-        if int(found.group(1)):
-            raise FlowError(f"{where}: {found.group(1)} {kind} drivers")
+        names = found.group(2).split()
+        if len(names) != int(found.group(1)):
+            raise FlowError(f"{where}: {found.group(1)} {kind} drivers, but {len(names)} listed")
+        if kind == "partially unannotated" and names:
+            raise FlowError(f"{where}: {len(names)} {kind} drivers")
+        wired = [name for name in names if name in connected]
+        if wired:
+            raise FlowError(f"{where}: {len(wired)} {kind} drivers ({', '.join(wired)})")
+        unconnected += len(names)
+    return unconnected
+
+
+def connected_pins(text, where):
+    names = set()
+    for line in text.splitlines():
+        found = re.fullmatch(r"connected (\S+)", line.strip())
+        if not found:
+            raise FlowError(f"{where}: unreadable line {line.strip()!r}")
+        names.add(found.group(1))
+    if not names:
+        raise FlowError(f"{where}: no connected output pins")
+    return names
 
 
 def check_setup(text, where):
@@ -169,14 +197,16 @@ def run_sta(home, results, folder, corner):
         raise FlowError(f"missing Liberty {liberty}")
     reports = folder / f"sta_{corner}"
     reports.mkdir(parents=True, exist_ok=True)
-    for name in ("check.rpt", "annotation.rpt", "setup.rpt", "hold.rpt"):
+    for name in ("check.rpt", "annotation.rpt", "connected.rpt", "setup.rpt", "hold.rpt"):
         (reports / name).unlink(missing_ok=True)
     environ = dict(os.environ, SEARCH_RESULTS=str(results), SEARCH_REPORTS=str(reports),
                    SEARCH_LIBERTY=str(liberty), SEARCH_SDC=str(DESIGN / "constraint.sdc"))
     run(["sta", "-no_init", "-no_splash", "-exit", str(DESIGN / "sta.tcl")],
         reports / "sta.log", environ, f"OpenSTA at {corner}")
     check_setup(read(reports / "check.rpt"), f"OpenSTA at {corner}")
-    check_annotation(read(reports / "annotation.rpt"), f"OpenSTA at {corner}")
+    connected = connected_pins(read(reports / "connected.rpt"), f"pin list at {corner}")
+    unconnected = check_annotation(read(reports / "annotation.rpt"), connected,
+                                   f"OpenSTA at {corner}")
     cells = re.findall(r"^cells = (\d+)$", read(reports / "sta.log"), re.MULTILINE)
     if len(cells) != 1:
         raise FlowError(f"OpenSTA at {corner}: no cell count in its log")
@@ -184,6 +214,7 @@ def run_sta(home, results, folder, corner):
                                                     f"setup report at {corner}"),
             f"hold_slack_{corner}_ns": worst_slack(read(reports / "hold.rpt"), "min",
                                                    f"hold report at {corner}"),
+            f"unconnected_drivers_{corner}": unconnected,
             "cells": int(cells[0])}
 
 

@@ -139,19 +139,48 @@ def test_missing_report_fails(tmp_path):
 # OpenSTA's set-up
 # ----------------------------------------------------------------------------
 
+CONNECTED = {"clkbuf_0_clk/X", "_101_/Y"}
+
+
 def test_annotated_parasitics():
-    flow.check_annotation(case("flow_annotation.rpt"), "sta")
+    assert flow.check_annotation(case("flow_annotation.rpt"), CONNECTED, "sta") == 0
 
 
-def test_unannotated_driver_fails():
+def test_driver_connected_to_nothing_is_counted():
+    text = case("flow_annotation_clkload.rpt")
+    assert flow.check_annotation(text, CONNECTED, "sta") == 1
+
+
+def test_unannotated_connected_driver_fails():
+    text = case("flow_annotation_clkload.rpt")
+    with pytest.raises(flow.FlowError, match="clkload0/Y"):
+        flow.check_annotation(text, CONNECTED | {"clkload0/Y"}, "sta")
+
+
+def test_unannotated_count_without_its_list_fails():
     text = case("flow_annotation.rpt").replace("Found 0 unannotated", "Found 2 unannotated")
-    with pytest.raises(flow.FlowError, match="2 unannotated"):
-        flow.check_annotation(text, "sta")
+    with pytest.raises(flow.FlowError, match="2 unannotated drivers, but 0 listed"):
+        flow.check_annotation(text, CONNECTED, "sta")
+
+
+def test_partially_unannotated_driver_fails():
+    text = case("flow_annotation.rpt").replace("Found 0 partially unannotated drivers.",
+                                               "Found 1 partially unannotated drivers.\n _101_/Y")
+    with pytest.raises(flow.FlowError, match="1 partially unannotated"):
+        flow.check_annotation(text, set(), "sta")
 
 
 def test_missing_annotation_count_fails():
     with pytest.raises(flow.FlowError, match="no count"):
-        flow.check_annotation("", "sta")
+        flow.check_annotation("", CONNECTED, "sta")
+
+
+def test_connected_pins_are_read():
+    assert flow.connected_pins("connected a/Y\nconnected b/X\n", "pins") == {"a/Y", "b/X"}
+    with pytest.raises(flow.FlowError, match="unreadable"):
+        flow.connected_pins("connected a/Y\nwhat\n", "pins")
+    with pytest.raises(flow.FlowError, match="no connected"):
+        flow.connected_pins("", "pins")
 
 
 def test_unconstrained_endpoint_fails():
