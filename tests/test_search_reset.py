@@ -90,7 +90,7 @@ def test_product_rtl_passes(tmp_path):
 
 
 def test_undriven_output_is_counted(tmp_path):
-    rtl = rtl_copy(tmp_path, "assign busy = (state != IDLE);", "")
+    rtl = rtl_copy(tmp_path, "assign trim = code;", "")
     report, text = search_reset.run(tmp_path, rtl=rtl)
     assert report["unknown_outputs"] >= report["checked_edges"]
     with pytest.raises(search_reset.ResetTestError):
