@@ -132,15 +132,23 @@ module search_control (
     // Windows
     // ------------------------------------------------------------------------
 
-    // A window decides when a trial code has been applied at an earlier
-    // sample of the same search. The window after done carries the pulse.
-    // The step limiter and the burst start between clk edges, at 17 and
-    // 18 ns, and drive no input of the search.
-    logic applied = 1'b0;
-    logic pending = 1'b0;
+    // The search lets the DAC settle for one window after each code change
+    // and decides in the next, so the windows after the first trial code
+    // alternate between settling and deciding. The window after done
+    // carries the pulse. The step limiter and the burst start between clk
+    // edges, at 17 and 18 ns, and drive no input of the search.
+    logic applied  = 1'b0;
+    logic settling = 1'b0;
+    logic pending  = 1'b0;
 
     always @(posedge busy) applied = 1'b0;
-    always @(negedge sample) if (busy) applied = 1'b1;
+    always @(negedge sample)
+        if (busy && !applied) begin
+            applied  = 1'b1;
+            settling = 1'b1;
+        end else if (busy) begin
+            settling = !settling;
+        end
     always @(posedge done) pending = 1'b1;
 
     task automatic window(input logic deciding, input logic last);
@@ -186,9 +194,9 @@ module search_control (
         #(WINDOW_NS);
         forever begin
 `ifdef IDLE_BURSTS
-            window(!pending && (applied || !busy), pending);
+            window(!pending && ((applied && !settling) || !busy), pending);
 `else
-            window(!pending && busy && applied, pending);
+            window(!pending && busy && applied && !settling, pending);
 `endif
             #(WINDOW_NS - SAMPLE_END);
         end

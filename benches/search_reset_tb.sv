@@ -9,10 +9,11 @@ module search_reset_tb;
     localparam logic [3:0] RESET_CODE  = 4'd6;
     localparam logic [3:0] PICKED_CODE = 4'd11;
     localparam logic [3:0] LOADED_CODE = 4'd3;
-    localparam int         MAX_WINDOWS = 8;
+    localparam int         MAX_WINDOWS = 12;
 
-    // Trial codes after the first four windows of the search, first at the right
-    localparam logic [15:0] TRIALS = {4'd11, 4'd10, 4'd12, 4'd8};
+    // Trial codes after the first eight windows of the search, first at the
+    // right. Each code is held for a settling and a deciding window.
+    localparam logic [31:0] TRIALS = {4'd11, 4'd11, 4'd10, 4'd10, 4'd12, 4'd12, 4'd8, 4'd8};
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -149,13 +150,13 @@ module search_reset_tb;
         windows = 0;
         while (busy === 1'b1 && windows < MAX_WINDOWS) begin
             window();
-            if (windows < 4)
+            if (windows < 8)
                 expect_outputs("trial", TRIALS[4 * windows +: 4], 1'b1, 1'b0, 1'b0, 1'b0);
             windows++;
         end
-        if (windows != 5) begin
+        if (windows != 9) begin
             value_failures++;
-            $display("FAIL %t search took %0d windows, expected 5", $time, windows);
+            $display("FAIL %t search took %0d windows, expected 9", $time, windows);
         end
         expect_outputs("search done", PICKED_CODE, 1'b0, 1'b1, 1'b0, 1'b0);
 

@@ -487,6 +487,82 @@ gain is read. The trim rows of section 4 and the records below give the
 codes picked, the offsets from the target, the untrimmed spread and the
 largest step.
 
+7.1 Calibration mode
+--------------------
+
+The trim search runs on the chip in the receiver's own duty cycle, so that
+the node can retrim in the field. It is a separate synthesised block,
+lna_trim_search (rtl/lna_trim_search.sv), placed beside the macro, whose
+outputs trim[3:0] drive trim3 to trim0. Its ports are listed below.
+
+=================  =========  ==============================================================
+Port               Direction  Description
+=================  =========  ==============================================================
+clk                input      Controller clock, 100 MHz
+rst_n              input      Reset, active low, asserted asynchronously, released through two flops
+start              input      A rising edge starts a search, ignored while busy
+sample             input      One clk cycle high at the end of every window, when the detector's decision is valid
+above              input      The detector's decision, asynchronous, taken through two flops
+load, code_in      input      Loads code_in[3:0] into the result register while idle
+trim[3:0]          output     To trim3 to trim0, from flops: the trial code while busy, the result after
+busy               output     High from start to the last decision, from its own flop
+done               output     High while a result from a search is held, cleared by start, load and reset
+pinned_low         output     The result is 0 and the detector still fires at code 0
+pinned_high        output     The result is 15, whose gain is still below the threshold
+=================  =========  ==============================================================
+
+While the search runs, the controller keeps its 1 us symbol and raises
+Vctrl for 30 ns in each, and a calibration source sends a 7.9 GHz burst of
+known amplitude in each deciding window. The receiver's pulse detector
+decides for each burst whether the output envelope exceeds its calibration
+threshold, and the search takes that decision as its comparator. The
+search is successive approximation, MSB first. For each bit the trial code
+is the result so far with that bit set, and a decision above the threshold
+clears the bit again. The result is the largest code whose gain lies below
+the threshold, so the threshold is set half a typical step above the
+28.5 dB target, at 28.95 dB. When the result is 0, code 0 itself is tested
+in one more window. After reset, trim holds code 6, the code that tt picks,
+so that the LNA works before any search.
+
+The trim code changes only at the sample that ends a window, while the LNA
+is off. The window after a change only lets the DAC settle, and the bit is
+decided in the one after it, so the DAC has almost two symbols to settle.
+One symbol was not enough at ss_cold, where turning the MSB group on left
+the bias 0.12 of a step short at the next window (section 7.2). The
+sequence below is that of the benches.
+
+=======================================  ==================================
+Event, in a window of 1000 ns            Time
+=======================================  ==================================
+Vctrl high                               0 to 30 ns
+Calibration burst (deciding windows)     18 to 30 ns
+Detector averages v(outp,outn)²          20 to 30 ns
+Decision valid                           30 ns
+sample high, code changes at clk edge    60 to 70 ns (edge at 65 ns)
+Settling window after a change           the next window, no burst
+Deciding window starts averaging         1954 ns after the change
+=======================================  ==================================
+
+A search takes one window to apply the first trial code and two for each
+bit, and two more when the result is 0, so 9 or 11 symbols. sample must come at
+least three clk cycles after the decision is valid, so that the
+synchronised above has settled. A start during a search, a sample while
+idle and a load while busy are ignored. A reset during a search returns
+trim to code 6 at once, and the LNA needs the same microsecond after that
+change as after any other before its gain is within a tenth of a step.
+
+The trimmed gain is as accurate as the detector's threshold. The search
+asks the detector for a decision on the mean square of v(outp,outn) over the
+last 10 ns of the window against that of a 7.9 GHz tone at 28.95 dB of gain
+from the calibration source's EMF. An error of the threshold in dB moves the
+trimmed gain by the same amount, and the benches model the detector and its
+threshold as exact.
+
+.. figure:: search_timing.png
+
+   One search on the extracted core at tt: trim code, busy, sample, the
+   detector's decision and the output envelope against time.
+
 8 Layout
 ========
 

@@ -205,3 +205,72 @@ extracted netlists.
      - make check creates build/venv from requirements.txt itself, and
        .ci/run calls make check.
      - .ci/run in a clean clone with an empty HOME.
+
+=========================================================
+2 Review of the trim search logic and the drawn macro
+=========================================================
+
+The calibration logic and the plan of the drawn macro were reviewed before
+design work by a reviewer who had only the specification and the plan, with
+the landed circuits and records to read. The findings on the trim search
+are covered below. SR-2 concerns the drawn macro, which is not built yet,
+and is kept here with the row that will cover it.
+
+2.1 Findings
+============
+
+The findings of the review of the trim search logic are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - ngspice applies one maximum step to a whole transient, so a 6.5 us
+       closed-loop run at the 2.5 ps that the tone needs is 2.6 million
+       steps, about 6 hours a corner on the extracted LNA.
+     - fatal
+     - A bench-only Verilog-A element holds the step at 2.5 ps during the
+       bursts and the function pulse only, and lets it grow to 1 ns
+       elsewhere. Only deciding windows carry a burst.
+     - Rows function and function_typical with the logic acting at every
+       corner, row search_bench, and the CI wall time in the README.
+   * - SR-2
+     - With lna_core as the one drawn leaf, the model's block benches lose
+       the cells that they name, so the model rows and the DAC fault fail.
+     - fatal
+     - The four drawn cells stay listed beside lna_core, and the passive
+       groups stay schematic subcircuits.
+     - Not built yet (the drawn macro is listed in signoff/pending). Rows
+       model and model_step and the fault dac_msb_group_half will cover it.
+   * - SR-3
+     - Turning on the DAC's MSB shares its unit gates with pbias, which only
+       the 5 uA diode holds, so a bit decided in the next window could read
+       the gain before the bias has settled.
+     - serious
+     - The change is made at the end of a window while the LNA is off. The
+       plan decided each bit in the next window, 955 ns later, which left
+       0.12 of a step at ss_cold after 6 to 8. Each bit is now decided one
+       window later, 1954 ns after its change.
+     - Row code_step at every corner (changes 6 to 8, 8 to 12, 12 to 14
+       and 8 to 4, largest residual at most 0.1 step).
+   * - SR-4
+     - Near code 15 at ss the steps are about 0.2 dB, so the Python search
+       (nearest code to 28.5 dB) and the logic (largest code below the
+       detector's threshold) can differ by two codes.
+     - minor
+     - The function bench takes its Python reference by the logic's own
+       rule, the lower code of the pair that brackets 28.95 dB.
+     - Row search_agreement at every corner; make crossings.
+   * - SR-5
+     - XSPICE's dac_bridge defaults (1 ns edges, 1.0 V high) leave a set
+       bit's off switch near threshold at 1.32 V, which leaks into pbias.
+     - minor
+     - The benches' dac_bridges switch between 0 V and vdd in 100 ps, and
+       rst_n is low from t = 0, so the operating point has code 6.
+     - Rows function at ff_cold and search_agreement.

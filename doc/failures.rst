@@ -294,3 +294,62 @@ reads the tank's fundamental at the end of each step, and the tanh's
 saturation current is set so that its fundamental compresses by 1 dB at the
 same amplitude. At tt the stage 1 point moved from 0.72 to 0.40 V and stage
 2's from 0.75 to 0.62 V.
+
+====================================
+4 Design failures of the trim search
+====================================
+
+Each failure met while the trim search and its benches were built is noted
+below. The runs are signoff sim runs of the named bench at tt on 2026-12-22.
+
+4.1 Icarus ran backwards at short output delays
+===============================================
+
+With a d_cosim output delay of 10 ps or 100 ps, every closed-loop run printed
+20 to 50 "time reversal" errors from the Icarus shim. A controller output
+cuts the analog step where it changes, and when ngspice then rejects a step,
+Icarus has already run past the time that ngspice returns to. Every output
+of the controller now leaves it 1 ns after its own time, and the runs on the
+model and on the transistors printed none. The trim code therefore reaches
+the LNA 1 ns after the clk edge, and the deciding window starts averaging
+955 ns after the change rather than 960 ns.
+
+4.2 The operating point had code 0
+==================================
+
+d_cosim holds every output at 0 for the operating point, so the first runs
+started at code 0 and stepped to code 6 at t = 0, which the DAC then needed
+a microsecond to follow. The bench controller sends each trim bit relative to
+the reset code, and the deck inverts trim2 and trim1 back, so the operating
+point has code 6, as rst_n low from t = 0 gives on the chip.
+
+4.3 busy decoded from two state bits
+====================================
+
+The first RTL decoded busy as state != IDLE. The step from the first trial
+(state 01) to the decisions (state 10) moves both bits, so the decode can
+glitch low in hardware, which a controller would take as the end of the
+search. busy now has its own flop, set by start and cleared with the last
+decision. search_reset, search_logic and the flow were run again on it.
+
+4.4 A dummy clock load failed the parasitic check
+=================================================
+
+The flow's clock tree added an inverter (clkload0) as a dummy load whose
+output is connected to nothing. OpenSTA lists it as an unannotated driver,
+and the flow bench, which fails on any driver without parasitics, stopped.
+The bench now accepts an unannotated driver only when the routed netlist
+connects its output to no net, and prints how many it accepted.
+
+4.5 The DAC had not settled by the next window at ss_cold
+=========================================================
+
+The plan decided each bit in the window after its code change, 955 ns
+later. The code-step bench at ss_cold (signoff sim, 2026-12-22) found vb1
+and vb2 0.120 of a step short of their settled values there after the change
+6 to 8, against the project's limit of 0.1 step. ss_hot gave 0.022 and
+ff_cold 0.003. Turning the MSB group on shares the gates of its eight units
+with pbias, which only the 5 uA diode recharges, and the diode is slowest at
+ss_cold. Each bit is now decided one window later: the window after a change
+only lets the DAC settle, and the decision reads the next, 1954 ns after the
+change. A search takes 9 or 11 symbols in place of 5 or 6.

@@ -13,10 +13,13 @@ SEQUENCE = (6, 8, 12, 14, 8, 4)
 MEASURED = ((6, 8), (8, 12), (12, 14), (8, 4))
 OUTPUTS = ("vb1", "vb2")
 
+# The code changes at the clk edge inside sample (65 ns) and reaches the
+# DAC 1 ns later. The search lets one window pass after a change and
+# decides in the next, whose detector averages from 20 to 30 ns.
 WINDOW_NS = 1000.0
-CHANGE_NS = 60.0
-HOLD_WINDOWS = 3
-DECIDE_NS = (960.0, 970.0)
+CHANGE_NS = 66.0
+HOLD_WINDOWS = 4
+DECIDE_NS = (2 * WINDOW_NS + 20.0 - CHANGE_NS, 2 * WINDOW_NS + 30.0 - CHANGE_NS)
 EDGE_NS = 0.1
 
 # The settled value of a code is its output 10 ns before the next change.

@@ -48,8 +48,9 @@ ENERGY_READ_NS = 50
 ABOVE_READ_NS = 63
 AFTER_READ_NS = 75
 
-# apply window, four bits, and the test of code 0
-SEARCH_WINDOWS_MAX = 6
+# apply window, then a settling and a deciding window for each of four bits
+# and for the test of code 0
+SEARCH_WINDOWS_MAX = 11
 
 
 class SearchError(spice.SpiceError):
@@ -450,10 +451,10 @@ CASES = (
     Case("reset", 7, scenario=Scenario("reset", reset_ns=(2500, 2600), start_again_ns=2700)),
     Case("start_busy", 8, scenario=Scenario("start_busy", start_again_ns=3500)),
     Case("sample_idle", 1, scenario=Scenario("sample_idle", start_ns=2100, idle_bursts=True)),
-    # the search ends in window 5 with four decisions, so the last load
+    # the search ends in window 9 with four decisions, so the last load
     # falls between done and the pulse window
     Case("load", 14, scenario=Scenario("load", start_ns=500, loads=(
-        ("LOAD", 300, 11), ("LOAD_BUSY", 2500, 3), ("LOAD_AFTER", 5300, 5)))),
+        ("LOAD", 300, 11), ("LOAD_BUSY", 2500, 3), ("LOAD_AFTER", 9300, 5)))),
 )
 
 

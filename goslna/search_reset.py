@@ -17,8 +17,8 @@ TOP = "search_reset_tb"
 STEM = "search_reset"
 
 # Edges from the first one to the end of the load, and the value checks on the way
-EXPECTED_EDGES = 195
-EXPECTED_CHECKS = 11
+EXPECTED_EDGES = 275
+EXPECTED_CHECKS = 15
 
 REPORT_NAMES = ("checked_edges", "unknown_outputs", "value_checks", "value_failures")
 REPORT_LINE = re.compile(r"^search_reset\s+(\S+)\s*=\s*(.*?)\s*$")

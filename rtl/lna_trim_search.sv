@@ -68,6 +68,7 @@ module lna_trim_search (
     logic [3:0] code;
     logic [1:0] bit_index;
     logic [3:0] kept;
+    logic       settled;
 
     // the trial bit is cleared again when the detector fires
     always_comb begin
@@ -80,6 +81,7 @@ module lna_trim_search (
             state       <= IDLE;
             code        <= NOMINAL_CODE;
             bit_index   <= 2'd3;
+            settled     <= 1'b0;
             busy        <= 1'b0;
             done        <= 1'b0;
             pinned_low  <= 1'b0;
@@ -105,12 +107,19 @@ module lna_trim_search (
                     if (sample) begin
                         code      <= 4'b1000;
                         bit_index <= 2'd3;
+                        settled   <= 1'b0;
                         state     <= DECIDE;
                     end
 
-                // each decision reads the window after its code change
+                // The window after a code change only lets the DAC settle,
+                // since turning the MSB group on leaves the bias 0.12 of a
+                // step short one window later at ss_cold. The decision
+                // reads the second window.
                 DECIDE:
-                    if (sample) begin
+                    if (sample && !settled) begin
+                        settled <= 1'b1;
+                    end else if (sample) begin
+                        settled <= 1'b0;
                         if (bit_index != 2'd0) begin
                             code                <= kept;
                             code[bit_index - 1] <= 1'b1;
@@ -129,7 +138,9 @@ module lna_trim_search (
 
                 // code 0 is tested in one more decision
                 TEST_ZERO:
-                    if (sample) begin
+                    if (sample && !settled) begin
+                        settled <= 1'b1;
+                    end else if (sample) begin
                         pinned_low <= above_now;
                         busy       <= 1'b0;
                         done       <= 1'b1;

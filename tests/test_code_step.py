@@ -93,25 +93,25 @@ def test_code_outside_range_fails():
 # ----------------------------------------------------------------------------
 
 def test_residual_of_a_rising_change():
-    time = np.arange(0, 2101) * 1e-9
+    time = np.arange(0, 3101) * 1e-9
     settled, step = 0.65, 4e-3
-    values = settled - 0.05 * step * np.exp(-(time - 1060e-9 - 960e-9) / TAU)
+    values = settled - 0.05 * step * np.exp(-(time - 1060e-9 - code_step.DECIDE_NS[0] * 1e-9) / TAU)
     assert code_step.residual_steps(time, values, 1060e-9, settled, step) == pytest.approx(0.05)
 
 
 def test_residual_of_a_falling_change():
-    time = np.arange(0, 2101) * 1e-9
+    time = np.arange(0, 3101) * 1e-9
     settled, step = 0.64, 4e-3
-    values = settled + 0.02 * step * np.exp(-(time - 1060e-9 - 960e-9) / TAU)
+    values = settled + 0.02 * step * np.exp(-(time - 1060e-9 - code_step.DECIDE_NS[0] * 1e-9) / TAU)
     assert code_step.residual_steps(time, values, 1060e-9, settled, step) == pytest.approx(0.02)
 
 
 def test_residual_counts_only_the_deciding_window():
-    time = np.arange(0, 2101) * 1e-9
+    time = np.arange(0, 3101) * 1e-9
     values = np.full(time.shape, 0.65)
-    values[time == 1060e-9 + 955e-9] += 4e-3
+    values[np.isclose(time, 1060e-9 + (code_step.DECIDE_NS[0] - 5) * 1e-9, rtol=0, atol=1e-13)] += 4e-3
     assert code_step.residual_steps(time, values, 1060e-9, 0.65, 4e-3) == pytest.approx(0.0)
-    values[time == 1060e-9 + 965e-9] += 2e-3
+    values[np.isclose(time, 1060e-9 + (code_step.DECIDE_NS[0] + 5) * 1e-9, rtol=0, atol=1e-13)] += 2e-3
     assert code_step.residual_steps(time, values, 1060e-9, 0.65, 4e-3) == pytest.approx(0.5)
 
 
@@ -122,7 +122,7 @@ def test_deciding_window_outside_the_wave_fails():
 
 
 def test_non_number_in_the_wave_fails():
-    time = np.arange(0, 2101) * 1e-9
+    time = np.arange(0, 3101) * 1e-9
     values = np.full(time.shape, 0.6)
     values[100] = np.nan
     with pytest.raises(tone.WaveformError):
@@ -174,10 +174,10 @@ def test_held_code_away_from_its_operating_point_fails():
 def test_deck_params_follow_the_timing():
     params = code_step.deck_params()
     assert params["c0"] == 6 and params["c5"] == 4
-    assert params["t1"] == "1060n"
-    assert params["t2"] == "4060n"
+    assert params["t1"] == "1066n"
+    assert params["t2"] == "5066n"
     assert params["tedge"] == "100p"
-    assert params["tstop"] == "16060n"
+    assert params["tstop"] == "21066n"
 
 
 # ----------------------------------------------------------------------------

@@ -26,15 +26,15 @@ def rtl_copy(folder, old, new):
 def test_recorded_report_is_read():
     text = (CASES / "search_reset_pass.log").read_text()
     report = search_reset.parse_report(text)
-    assert report == {"checked_edges": 195, "unknown_outputs": 0,
-                      "value_checks": 11, "value_failures": 0}
+    assert report == {"checked_edges": 275, "unknown_outputs": 0,
+                      "value_checks": 15, "value_failures": 0}
     search_reset.judge(report, text)
 
 
 def test_wrong_code_fails():
     text = (CASES / "search_reset_wrong_code.log").read_text()
     report = search_reset.parse_report(text)
-    assert report["value_failures"] == 3
+    assert report["value_failures"] == 5
     with pytest.raises(search_reset.ResetTestError, match="trim 1111"):
         search_reset.judge(report, text)
 

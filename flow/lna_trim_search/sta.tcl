@@ -20,15 +20,18 @@ read_spef $results/6_final.spef
 check_setup -verbose > $reports/check.rpt
 report_parasitic_annotation -report_unannotated > $reports/annotation.rpt
 
-# output pins that the netlist connects, so that an unannotated driver
-# connected to nothing can be told from one whose wire lacks parasitics
+# Output pins that the netlist connects, so that an unannotated driver
+# connected to nothing can be told from one whose wire lacks parasitics.
+# OpenSTA gives the string NULL as the net of an unconnected pin.
 set connected [open $reports/connected.rpt w]
 foreach pin [get_pins -hierarchical *] {
-    if {[get_property $pin direction] == "output"} {
+    set net [get_nets -quiet -of_objects $pin]
+    if {[get_property $pin direction] == "output" && $net ne "" && $net ne "NULL"} {
         puts $connected "connected [get_full_name $pin]"
     }
 }
 close $connected
+
 report_checks -path_delay max -group_path_count 1 -digits 4 > $reports/setup.rpt
 report_checks -path_delay min -group_path_count 1 -digits 4 > $reports/hold.rpt
 puts "cells = [llength [get_cells *]]"

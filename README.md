@@ -14,7 +14,16 @@ The 100 ohm port feeds a second-order 0.5 dB Chebyshev ladder whose resonators a
                      | vb1 (Rb1)             | cas             | Rb2 from vb2  | cas
  vctrl ------------------------------> lna_switch -------------+---------------+
  iref, trim3..trim0 --> lna_trim_dac ------------------------> vb1, vb2 (replicas, 2.1 pF bypass)
+           ^
+           | trim[3:0]
+ +---------+---------------------+
+ | lna_trim_search (logic)       |<-- clk, rst_n, start, sample, load, code_in[3:0]
+ | successive approximation,     |<-- above (the pulse detector's decision)
+ | one bit for each window       |--> busy, done, pinned_low, pinned_high
+ +-------------------------------+
 ```
+
+The trim search is a synthesised block placed beside the macro. It trims the LNA on the chip in the receiver's own duty cycle, one bit for each calibration burst, and takes the pulse detector's decision against a threshold at 28.95 dB as its comparator (datasheet, section 7.1).
 
 The cells below make up the LNA. The drawn ones are simulated from their extraction (capacitance only) in every row.
 
@@ -119,6 +128,10 @@ The project runs on one Linux machine with the tools below on the PATH. The vers
 | OpenVAF | OpenVAF-reloaded, as installed (it prints no version) | Compiling the behavioural model (model/lna.va) for ngspice |
 | Python | 3.11, with venv | Command benches, the trim search, the model's fits and the unit tests (NumPy and pytest from requirements.txt) |
 | GNU make, GNU patch | 4.4.1, 2.8 | The targets below, and the planted faults |
+| Icarus Verilog | 13.0, with ngspice's d_cosim bridge (ivlng) | The trim search's reset test, and the search in closed loop inside ngspice |
+| Yosys, with read_slang | 0.69 | Synthesis of the trim search inside the flow |
+| OpenROAD, OpenSTA | 26Q2, 3.1.0 | Place and route of the trim search, and its slack at each corner |
+| OpenROAD flow scripts | as installed under `$FLOW_HOME` (default `/opt/orfs/flow`), platform ihp-sg13g2 | The kit's stock flow, run by goslna/flow.py with the design's files in flow/ |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -153,11 +166,13 @@ The folders below hold the sources. Nothing that a tool writes is committed, exc
 | Folder | Contents |
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit per block, and the top cell lna.spice |
+| rtl/ | The trim search in SystemVerilog (lna_trim_search.sv) |
+| flow/ | The trim search's files for the kit's OpenROAD flow: config.mk, SDC, track and routing set-up, and the OpenSTA script |
 | layout/ | Magic Tcl scripts of the four drawn cells, their shared procedures (lib.tcl), the batch driver and the picture generator |
 | models/ | Lumped coil models ind_q15 and ind_q10 |
 | model/ | The behavioural model of the LNA in Verilog-A (lna.va) |
-| benches/ | ngspice decks: the fixture (package, source, detector load, drives), one deck per figure, the model's block decks and records, the cells' own benches, and the crossing configurations |
-| goslna/ | Trim search, envelope, μ and ladder synthesis, the model's block runs and fits, the records, the datasheet generators, and the command benches that run the decks |
+| benches/ | ngspice decks: the harness (package, source, detector load) and its static trim drives, one deck per figure, the closed loop of the trim search with its bench controller (search_control.sv), detector and step limiter (step_limit.va), the Icarus reset test, the model's block decks and records, the cells' own benches, and the crossing configurations |
+| goslna/ | Python trim search, envelope, μ and ladder synthesis, the model's block runs and fits, the records, the closed-loop and reset benches of the trim search logic, the flow's runner, the datasheet generators, and the command benches that run the decks |
 | signoff/ | The LNA's configuration of kind models, one configuration of kind analog per drawn cell, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements, test cases and planted faults |
 | doc/ | Datasheet, design review, failures, and the records of the runs outside CI |
