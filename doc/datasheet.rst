@@ -848,8 +848,10 @@ tests, and runs ``signoff run`` on every configuration below.
    * - signoff/lna.toml
      - models
      - Every row of the specification and the project's rows, the whole LNA
-       at four corners, the trim rows with 8 mismatch samples, the model
-       against the transistors, and two planted faults
+       at four corners with the trim search logic acting in the function
+       rows, the trim rows with 8 mismatch samples, the model against the
+       transistors, the logic's own bench, reset test and flow, and three
+       planted faults
    * - signoff/lna_stage1.toml
      - analog
      - DRC, LVS, extraction, replica copy ratio of stage 1
@@ -887,6 +889,10 @@ copy of the project, and each must fail the check named below.
    * - mirror_contact_dropped
      - A contact dropped in the DAC's mirror array
      - lvs of lna_trim_dac
+   * - search_trial_bit_kept
+     - The trim search's trial bit left set when the detector fires, in
+       the RTL
+     - spec:search_bench
 
 In the CI run of 2026-12-22 (commit 37e4c66, clean clone) every fault was
 caught. The halved coil gave S11 of -2.52 to -1.02 dB at the four corners,
@@ -903,10 +909,12 @@ failures too.
 Run                 Record
 ==================  ================================================================
 make mc             Trim under mismatch, 40 samples a corner
-make crossings      Crossings of supply, temperature and passives with 8 samples
+make crossings      Crossings of supply, temperature and passives, with 8 samples on the trim and the logic's closed loop
 make ladder         Input ladder synthesis, refinement and tolerance
 make trim-range     Trim range and replica ratios on the schematic
 make records        Section 10 of this datasheet
+make flow           The trim search through the kit's OpenROAD flow, as in CI
+make search-plot    The timing picture of section 7.1
 ==================  ================================================================
 
 11.4 Open items
