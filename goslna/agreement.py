@@ -5,6 +5,21 @@
 from . import blocks, decks, tone, trim, vamodel
 
 
+def measured_parameters(corner, code):
+    """The model's parameters from the block runs at this corner and code."""
+    measured = blocks.measure(corner, code)
+    return {name: measured[name] for name in vamodel.PARAMETERS}, measured
+
+
+def model_sweep(corner, params, top, osdi, stem):
+    """The model's 7.9 GHz gain at each code by .ac, with its card written to top."""
+    vamodel.write_top(params, top)
+    names = [f"code_gain_{code}" for code in trim.CODES]
+    sweep = decks.deck_figures(corner, "trim", decks.NOMINAL_CODE, names, stem=stem,
+                               top=top, osdi=osdi)
+    return [sweep[name] for name in names]
+
+
 def model(corner, result):
     """Parameters from block runs at this corner, then the model beside the transistors.
 
@@ -12,15 +27,10 @@ def model(corner, result):
     transistors, the model is written into this run's folder, and both are
     taken at 7.9 GHz by .ac at that code.
     """
-    measured = blocks.measure(corner, result.code)
+    params, measured = measured_parameters(corner, result.code)
     top = corner.folder / "lna_model.spice"
-    vamodel.write_top({name: measured[name] for name in vamodel.PARAMETERS}, top)
     osdi = [vamodel.osdi_path()]
-
-    names = [f"code_gain_{code}" for code in trim.CODES]
-    sweep = decks.deck_figures(corner, "trim", decks.NOMINAL_CODE, names, stem="model_codes",
-                               top=top, osdi=osdi)
-    model_gains = [sweep[name] for name in names]
+    model_gains = model_sweep(corner, params, top, osdi, "model_codes")
     transistor = decks.deck_figures(corner, "gain", result.code, ["gain_7g9_db"], stem="model_gain")
 
     decks.deck_figures(corner, "model_settle", result.code, [], decks.tone_params(), top=top,

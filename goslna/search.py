@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, spice, tone, trim
+from . import agreement, decks, spice, tone, trim, vamodel
 from .spice import BENCHES, ROOT
 
 # Detector threshold, half a typical step above the 28.5 dB target
@@ -475,14 +475,9 @@ def intended(case):
 
 
 def model_gains(corner, params, stem, osdi):
-    """The model's 7.9 GHz gain at each code by .ac, with its card written beside."""
-    from . import vamodel
+    """The model's 7.9 GHz gain at each code, with its card written beside."""
     top = Path(corner.folder) / f"{stem}_model.spice"
-    vamodel.write_top(params, top)
-    names = [f"code_gain_{code}" for code in CODES]
-    sweep = decks.deck_figures(corner, "trim", decks.NOMINAL_CODE, names,
-                               stem=f"{stem}_codes", top=top, osdi=osdi)
-    return top, [sweep[name] for name in names]
+    return top, agreement.model_sweep(corner, params, top, osdi, f"{stem}_codes")
 
 
 def scenario_failures(case, result):
@@ -577,9 +572,7 @@ def run_case(corner, case, base_params, base_gains, osdi, threshold_db=THRESHOLD
 
 def logic_bench(corner, cases=CASES, threshold_db=THRESHOLD_DB):
     """Model parameters from the tt block runs, then every case; returns the printed lines."""
-    from . import blocks, vamodel
-    measured = blocks.measure(corner, decks.NOMINAL_CODE)
-    params = {name: measured[name] for name in vamodel.PARAMETERS}
+    params, _ = agreement.measured_parameters(corner, decks.NOMINAL_CODE)
     osdi = [vamodel.osdi_path()]
     _, base_gains = model_gains(corner, params, "search_base", osdi)
 
