@@ -139,11 +139,11 @@ The main job, the whole LNA in transient at the typical corner (trim search, the
 
     make lna
 
-The tests, as CI runs them. The command creates build/venv from requirements.txt on first use, compiles the model with OpenVAF, runs the unit tests, draws the core with Magic, and runs `signoff run` on every configuration in signoff/:
+The tests, as CI runs them. The command creates build/venv from requirements.txt on first use, compiles the model and the benches' step limiter with OpenVAF, runs the unit tests, draws the core with Magic, and runs `signoff run` on every configuration in signoff/. Inside that run the trim search's benches compile the RTL with Icarus, and its flow bench runs the kit's OpenROAD flow in the run's own folder:
 
     make check
 
-`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools and the kit above are present, and then calls `make check`. Its wall time for this landing was 1178 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools, the kit and the flow above are present, and then calls `make check`. Its wall time for this landing was 1178 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
 
 ## 4 Ports
 
