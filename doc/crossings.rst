@@ -31,7 +31,8 @@ in benches/crossings adds to one configuration of signoff/. The run is::
 It simulates the shortest bench of each block on the extracted core: gain,
 match and settling of the whole LNA for the ladder, the tanks and the
 switch's effect on turn-on, the trim bench with 8 fixed-seed mismatch
-samples for the trim, and each drawn cell's own row.
+samples for the trim, the function bench with the trim search logic in
+closed loop, and each drawn cell's own row.
 
 1.2 Results
 ===========
@@ -69,7 +70,34 @@ The case is kept as rows of the project in CI: trim_margin_ff_hot,
 trim_margin_ss_bcs and trim_margin_ff_wcs hold the picked code within 1 to
 14 at each crossing without mismatch.
 
-1.3 Failures met here
+1.3 Trim search logic in closed loop
+====================================
+
+The function bench runs the trim search logic in closed loop on the
+extracted transistors at each crossing, then the 2 ns pulse in the window
+after the search, and runs the Python search beside it with the logic's own
+rule (make crossings of 2026-12-22). The table below gives its figures.
+
+=============================  ==========  ==========  ==========  ============
+Figure                         ff_hot      ss_bcs      ff_wcs      Limit
+=============================  ==========  ==========  ==========  ============
+Code that the logic picks      12          13          4           none
+Python reference, same rule    12          12          3           none
+function.code_gap              0           1           1           at most 1
+function.gain_db (dB)          28.68       28.67       28.93       at least 24
+=============================  ==========  ==========  ==========  ============
+
+Where the two codes differ, the gain of the logic's code lies within 0.07 dB
+of the 28.95 dB threshold. At ss_bcs the Python search reads code 13 at
+28.99 dB, and the bench detector reads it at 28.92 dB in its deciding
+window, so the logic keeps the bit. At ff_wcs code 4 reads 28.98 and
+28.92 dB. The detector averages 20 to 30 ns after turn-on with the burst
+starting at 18 ns, while the Python probe reads the steady on state. On the
+model, the detector and the model's .ac gain agree within 0.072 dB
+(search_logic bench). The codes lie within one of each other at every
+crossing, so the row search_agreement holds there too.
+
+1.4 Failures met here
 =====================
 
 The first run of make crossings on the extracted core missed the settling
