@@ -88,6 +88,8 @@ module lna_trim_search (
             pinned_high <= 1'b0;
         end else begin
             case (state)
+                // busy has its own flop, since a decode of two state bits
+                // can glitch
                 IDLE:
                     if (start_edge) begin
                         state       <= APPLY;
@@ -154,7 +156,6 @@ module lna_trim_search (
             endcase
         end
 
-    // busy has its own flop, since a decode of two state bits can glitch
     assign trim = code;
 
 endmodule
