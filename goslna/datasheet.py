@@ -16,6 +16,13 @@ COLUMNS = ("row", "where", "value", "unit", "netlist")
 CONFIG = "signoff/lna.toml"
 TYPICAL = "tt"
 MODEL_BENCH = "model"
+# what a bench that no corner bears on runs, for the source column and the
+# row's sentence; every such bench of the configuration must be named here
+NO_CORNER_SOURCES = {
+    "search_logic": ("RTL and model", "from the RTL in closed loop with the model"),
+    "search_reset": ("RTL", "from the RTL alone in Icarus"),
+    "search_flow": ("routed RTL", "from the RTL placed and routed by the kit's OpenROAD flow"),
+}
 SIGNIFICANT = 4
 
 
@@ -35,6 +42,7 @@ class Row:
     samples: int
     combinations: int
     stretch: bool
+    no_corners: str = ""
 
 
 @dataclass
@@ -113,7 +121,7 @@ def included_tables(path, root, seen):
     return tables + [own]
 
 
-def make_row(spec, corners):
+def make_row(spec, corners, no_corners):
     if "name" not in spec or "figure" not in spec:
         raise DatasheetError("a [[spec]] row lacks its name or figure")
     name = spec["name"]
@@ -130,7 +138,23 @@ def make_row(spec, corners):
     return Row(name=name, figure=spec["figure"], unit=spec.get("unit", ""),
                about=spec.get("about", ""), minimum=spec.get("min"), maximum=spec.get("max"),
                corners=row_corners, samples=spec.get("samples", 0),
-               combinations=combinations, stretch=spec.get("stretch", False))
+               combinations=combinations, stretch=spec.get("stretch", False),
+               no_corners=no_corners.get(spec["figure"].split(".")[0], ""))
+
+
+def no_corner_benches(tables):
+    """Reason of every bench that no corner bears on, by bench name."""
+    reasons = {}
+    for table in tables:
+        for bench in table.get("bench", []):
+            if "no_corners" not in bench:
+                continue
+            name = bench.get("name", "")
+            if name not in NO_CORNER_SOURCES:
+                raise DatasheetError(f"bench {name} simulates no corner, and the datasheet "
+                                     f"does not know what it runs")
+            reasons[name] = bench["no_corners"]
+    return reasons
 
 
 def load_configuration(path, root=None):
@@ -148,10 +172,11 @@ def load_configuration(path, root=None):
     if not corners:
         raise DatasheetError(f"configuration {path} has no corners")
 
+    no_corners = no_corner_benches(tables)
     rows = {}
     for table in tables:
         for spec in table.get("spec", []):
-            row = make_row(spec, corners)
+            row = make_row(spec, corners, no_corners)
             if row.name in rows:
                 raise DatasheetError(f"row {row.name} is defined twice")
             rows[row.name] = row
@@ -373,12 +398,16 @@ def limit_text(row, unit=""):
 
 
 def source(row, label):
+    if row.no_corners:
+        return NO_CORNER_SOURCES[row.figure.split(".")[0]][0]
     if row.figure.split(".")[0] == MODEL_BENCH:
         return f"model and {label}"
     return label
 
 
 def source_phrase(row, label):
+    if row.no_corners:
+        return NO_CORNER_SOURCES[row.figure.split(".")[0]][1]
     netlists = "extracted netlists" if label == "extracted" else "schematics"
     if row.figure.split(".")[0] == MODEL_BENCH:
         return f"from the model and the {netlists}"
@@ -426,8 +455,11 @@ def summary_line(summary, label, verdict):
     numbers = [value.value for value in summary.values]
     text = formatter(numbers)
     worst = summary.worst()
+    where = worst.where if worst else ""
+    if row.no_corners:
+        where = "no corner"
     return [row.name, text(min(numbers)), text(summary.typical()), text(max(numbers)), row.unit,
-            limit_text(row), worst.where if worst else "", source(row, label), verdict]
+            limit_text(row), where, source(row, label), verdict]
 
 
 def binding_section(summaries, label):
@@ -462,6 +494,10 @@ def corner_section(summary, label):
     unit = f" ({row.unit})" if row.unit else ""
     lines = [[value.where, text(value.value)] for value in summary.values]
     how = "at each corner" if len(row.corners) > 1 else f"at {row.corners[0]}"
+    if row.no_corners:
+        # signoff files the one run under the row's corner, which no corner bears on
+        lines = [["no corner", text(value.value)] for value in summary.values]
+        how = f"as one run that no corner bears on ({row.no_corners})"
     return ([row_sentence(row, label, how), ""]
             + table(["Where", "Value" + unit], lines, row.about))
 

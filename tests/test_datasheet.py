@@ -137,6 +137,32 @@ def test_crossing_has_no_typical(tmp_path):
     assert line["limit"] == "1 to 14"
 
 
+def test_row_that_no_corner_bears_on(tmp_path):
+    folder = write_run(tmp_path)
+    line = line_of(folder, "search_reset")
+    assert (line["min"], line["max"], line["worst"], line["source"]) == ("0", "0", "no corner", "RTL")
+    found, label = datasheet.load_run(folder, configuration())
+    text = datasheet.render(configuration(), found, label, RUN_NAME, "command")
+    part = text[text.index("Row search_reset"):]
+    assert part.startswith("Row search_reset (search_reset.unknown_outputs, limit at most 0) is given "
+                           "below as one run that no corner bears on (the Icarus test of the RTL alone "
+                           "simulates no device, so no corner bears on it), from the RTL alone in Icarus.")
+    assert "   no corner  0" in part and "   tt " not in part.split("\n\n")[1]
+
+
+def test_row_on_the_netlists_keeps_its_corner_and_source(tmp_path):
+    line = line_of(write_run(tmp_path), "gain")
+    assert (line["worst"], line["source"]) == ("ss_cold", "extracted")
+
+
+def test_bench_of_no_corner_that_is_not_known_fails(tmp_path):
+    config = tmp_path / "other.toml"
+    config.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n\n'
+                      '[[bench]]\nname = "other"\ncommand = "true"\nno_corners = "none bears"\n')
+    with pytest.raises(DatasheetError, match="bench other simulates no corner"):
+        datasheet.load_configuration(config, tmp_path)
+
+
 def test_row_not_measured_keeps_its_verdict(tmp_path):
     line = line_of(write_run(tmp_path), "model")
     assert line["worst"] == "not measured"
@@ -344,7 +370,7 @@ def test_every_table_has_one_sentence(tmp_path, monkeypatch):
             tables += 1
             sentence = paragraphs[index - 1]
             assert sentence.endswith(".") and sentence.count(". ") == 0 and "\n" not in sentence
-    assert tables == 9
+    assert tables == 10
 
 
 def test_failed_run_writes_nothing(tmp_path, monkeypatch, capsys):
