@@ -45,7 +45,7 @@ The drawn core is shown below, written by `make layout-plot` (layout/plot.py) fr
 
 ### 2.1 Specification rows
 
-The figures below come from the CI run of this landing on 2026-12-22 (commit 37e4c66, `.ci/run` in a clean clone, which runs `signoff run` on every configuration in signoff/). Every configuration ended in SIGNOFF PASS. The four drawn cells are extracted, and the ladder and tanks are schematics with their lumped coils. Each row gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, at the code that the trim search picks there, with 8 fixed-seed mismatch samples on the trim rows.
+The figures below come from the CI run of this landing on 2026-12-22 (commit a1ecebb, `.ci/run` in a clean clone, which runs `signoff run` on every configuration in signoff/). Every configuration ended in SIGNOFF PASS. The four drawn cells are extracted, and the ladder and tanks are schematics with their lumped coils. Each row of the LNA gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, with 8 fixed-seed mismatch samples on the trim rows. The function rows are taken at the code that the trim search logic picks in closed loop on the extracted core, and the other rows at the code that the Python trim search picks. The rows of the logic come from its RTL, once, with no corner bearing on them.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -57,13 +57,20 @@ The figures below come from the CI run of this landing on 2026-12-22 (commit 37e
 | trim | trim.offset_db, 7.9 GHz gain after trim less 28.5 dB | -1 to +1 dB | +0.32 dB | ss_cold sample 7 | extracted core, CI run 2026-12-22 |
 | trim_step | trim.step_max_db, largest step between codes | at most 1 dB | 0.86 dB | tt | extracted core, CI run 2026-12-22 |
 | model | model.error_db, model against transistors at 7.9 GHz | at most 1.5 dB | 0.070 dB | ss_hot | model and extracted core, CI run 2026-12-22 |
-| function_typical | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.56 dB | tt | extracted core, CI run 2026-12-22 |
-| function | function.gain_db, pulse gain after turn-on | at least 24 dB | 28.00 dB | ss_cold | extracted core, CI run 2026-12-22 |
+| function_typical | function.gain_db, pulse gain after the logic's search | at least 24 dB | 28.57 dB | tt | extracted core and RTL, CI run 2026-12-22 |
+| function | function.gain_db, pulse gain after the logic's search | at least 24 dB | 28.57 dB | tt | extracted core and RTL, CI run 2026-12-22 |
+| search_bench | search_logic.failures, 13 cases around the model | at most 0 | 0 | no corner | RTL and model, CI run 2026-12-22 |
+| search_reset | search_reset.unknown_outputs, Icarus reset test | at most 0 | 0 | no corner | RTL, CI run 2026-12-22 |
+| search_routed | search_flow.violations, detailed-route DRC and antennas | at most 0 | 0 | no corner | routed RTL, CI run 2026-12-22 |
+| search_setup_slow | search_flow.setup_slack_slow_ns, 100 MHz, 5% derate | at least 0 ns | 4.297 ns | slow Liberty | routed RTL, CI run 2026-12-22 |
+| search_setup_fast | search_flow.setup_slack_fast_ns | at least 0 ns | 4.707 ns | fast Liberty | routed RTL, CI run 2026-12-22 |
+| search_hold_slow | search_flow.hold_slack_slow_ns | at least 0 ns | 0.354 ns | slow Liberty | routed RTL, CI run 2026-12-22 |
+| search_hold_fast | search_flow.hold_slack_fast_ns | at least 0 ns | 0.118 ns | fast Liberty | routed RTL, CI run 2026-12-22 |
 | untrimmed (reported) | trim.untrimmed_db, gain at code 6 before trim | none | 27.26 to 30.84 dB | all corners and samples | extracted core, CI run 2026-12-22 |
 | match_stretch | match.s11_max_db | at most -8.5 dB | -16.75 dB | ff_cold | extracted core, CI run 2026-12-22 |
 | noise_stretch | noise.nf_max_db | at most 6.5 dB | 5.07 dB | ss_hot | extracted core, CI run 2026-12-22 |
 
-The trim search picks code 6 at tt and ss_hot, 2 at ss_cold and 7 at ff_cold, and codes 2 to 8 over the mismatch samples. The LNA draws 4.53 mA when on and 120.5 uA when off at tt. The model's gain lies within 0.03 to 0.07 dB of the transistors at the picked code, and the model settles in 0.87 to 1.65 ns against 0.78 to 1.34 ns for the transistors. The full tables are in the datasheet, section 4.
+The Python trim search picks code 6 at tt and ss_hot, 2 at ss_cold and 7 at ff_cold, and codes 2 to 8 over the mismatch samples. The logic picks 6 at tt, 7 at ss_hot, 3 at ss_cold and 7 at ff_cold, and the pulse gain at its code is 28.57 to 28.71 dB. The LNA draws 4.53 mA when on and 120.5 uA when off at tt. The model's gain lies within 0.03 to 0.07 dB of the transistors at the picked code, and the model settles in 0.87 to 1.65 ns against 0.78 to 1.34 ns for the transistors. The full tables are in the datasheet, section 4.
 
 ### 2.2 Project rows
 
@@ -73,14 +80,34 @@ The project adds the rows below to the same configuration (CI run of 2026-12-22,
 |---|---|---|---|---|
 | stability_dm | stability.mu_dm_min, 0.1 to 30 GHz | at least 1 | 1.00001 at 0.1 GHz | all corners |
 | stability_cm | stability.mu_cm_min, common-mode two-port | at least 1 | 1.00001 at 0.1 GHz | all corners |
+| (printed) | stability.mu_dm_gain_min, where the differential gain is above 0 dB | none | 1.246 at 10.3 GHz | ss_hot |
+| (printed) | stability.mu_cm_gain_min, the same frequencies | none | 1.050 at 11.3 GHz | ff_cold |
 | settling_cm_open | settle_open.settle_ns, source common mode open | at most 5 ns | 1.34 ns | ff_cold |
 | trim_margin | trim.picked_code, 8 samples | 1 to 14 | 2 to 8 | ss_cold sample 1 lowest |
 | trim_margin_ff_hot | trim.picked_code, ff at 1.08 V and 85 C | 1 to 14 | 11 | |
 | trim_margin_ss_bcs | trim.picked_code, ss with rppd and cap_cmim at bcs | 1 to 14 | 11 | |
 | trim_margin_ff_wcs | trim.picked_code, ff with rppd and cap_cmim at wcs | 1 to 14 | 3 | |
 | model_step | model.step_max_db, the model's largest gain step between codes | at most 1 dB | 0.80 dB | ff_cold |
+| search_agreement | function.code_gap, the logic's code less the Python search's by the same rule | at most 1 | 0 to 1 | ss_hot (1) |
+| code_step | code_step.residual_max_steps, vb1 and vb2 at the deciding window after a code change | at most 0.1 | 0.00039 | ss_hot |
 
-### 2.3 Drawn cells
+At ss_hot the logic picks code 7, which its detector read at 28.94 dB, 0.01 dB under the 28.95 dB threshold, while the Python search's steady probe read 29.01 dB, so its reference is 6. The lowest μ where the stages have gain lies at the upper edge of that band, where the differential gain falls through 0 dB; the datasheet (section 4) gives it at every corner.
+
+### 2.3 Trim search logic
+
+The trim search (rtl/lna_trim_search.sv) is judged by the checks below, in the same CI run. The kit's stock OpenROAD flow places and routes it at 100 MHz in the run's own folder, and OpenSTA reads the routed netlist and its parasitics with one Liberty corner at a time and a 5% derate.
+
+| Check | What runs | Result |
+|---|---|---|
+| Function, on the model | search_logic: the RTL in d_cosim through Icarus around the Verilog-A model, 13 cases (codes 0, 1, 6, 7, 8, 14, 15, both pinned cases, reset during a search, start while busy, sample while idle, load) | 0 of 13 failed; detector 0.072 dB off the model's gain |
+| Reset and unknown values | search_reset: the RTL alone in Icarus, every input X during reset | 0 unknown outputs at 275 clk edges, 15 of 15 values right |
+| Function, on the transistors | function bench at every corner: the RTL against the extracted core with the step limiter, dac_bridge levels and the pulse after the search | codes 6, 7, 3, 7; within one code of the Python reference |
+| DAC settling | code_step bench at every corner | at most 0.00039 of a step at the deciding window |
+| Routing | search_flow: detailed-route DRC and antenna reports | 0 and 0 violations, 152 cells |
+| Timing | OpenSTA on the routed design, slow and fast Liberty | setup 4.297 and 4.707 ns, hold 0.354 and 0.118 ns |
+| LVS | none: the flow's make lvs fails as installed, so the block has no LVS | not run |
+
+### 2.4 Drawn cells
 
 Each drawn cell has its own configuration of kind analog with the four corners. The table below gives its row and its checks (CI run of 2026-12-22, extracted cell).
 
@@ -91,9 +118,9 @@ Each drawn cell has its own configuration of kind analog with the four corners. 
 | lna_switch | cas rise, 10 to 90%, into both stages | at most 150 ps | 84.5 ps at ss_hot | zero errors, match | 54.6 fF |
 | lna_trim_dac | Output current error at code 5, 8 samples | at most 5% | 2.64% at ff_cold sample 6 | zero errors, match | 1334.5 fF |
 
-The ratio limits allow one trim step at code 5 (1/18 of the current), which costs the search at most one code. The planted faults are caught in the same CI run: the halved ladder coil fails match (S11 -2.52 to -1.02 dB), the DAC's MSB group of four units in place of eight, drawn and in the schematic, fails model_step (1.55 to 1.81 dB), and the contact dropped in the DAC's mirror array fails lvs of lna_trim_dac.
+The ratio limits allow one trim step at code 5 (1/18 of the current), which costs the search at most one code. The planted faults are caught in the same CI run: the halved ladder coil fails match (S11 -2.52 to -1.02 dB), the DAC's MSB group of four units in place of eight, drawn and in the schematic, fails model_step (1.55 to 1.81 dB), the trim search's trial bit kept when the detector fires, in the RTL, fails search_bench (11 of 13 cases), and the contact dropped in the DAC's mirror array fails lvs of lna_trim_dac.
 
-### 2.4 Curves
+### 2.5 Curves
 
 The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-22 with the drawn cells extracted.
 
@@ -101,14 +128,16 @@ The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corne
 
 The datasheet adds the model's curves from `make records` (doc/model_gain.png, gain_code.png, turn_on.png and large_signal.png): gain at all 16 codes at every corner, gain against code, the turn-on envelope and the large-signal records, each beside the transistors where they were run.
 
-### 2.5 Runs outside CI
+### 2.6 Runs outside CI
 
 The runs below are make targets whose results are recorded in doc/, misses too.
 
 | Run | Result | Record |
 |---|---|---|
 | make mc | 40 samples a corner: offsets -0.31 to +0.33 dB, untrimmed σ 0.40 to 0.52 dB, largest step 0.92 dB over 4 samples. One sample of 40 at ss_cold picks code 0 (listed in signoff/pending) | Trim under mismatch |
-| make crossings | Every row holds at ff_hot, ss_bcs and ff_wcs, the picked codes span 3 to 13 over 8 samples | Crossings |
+| make crossings | Every row holds at ff_hot, ss_bcs and ff_wcs, the picked codes span 3 to 13 over 8 samples. The logic in closed loop picks 12, 13 and 4, within one code of the Python reference, with pulse gains of 28.67 to 28.93 dB | Crossings |
+| make flow | The trim search through the kit's OpenROAD flow and OpenSTA, as the search_flow bench of CI | Datasheet, section 7.2 |
+| make search-plot | One search in closed loop on the extracted core at tt: trim code, busy, sample, the detector's decision and the output envelope (doc/search_timing.png, drawn by goslna/search_plot.py from the tt record of the function bench of the CI run above; the target runs that bench alone and draws the same picture) | Datasheet, section 7.1 |
 | make ladder | Synthesis against the measured gate, refinement, and a worst S11 of -15.6 dB over cap_cmim ±10% against Cgs ±4% | Input ladder |
 | make trim-range | Gain exponent, range and replica ratios on the schematic | Trim range run |
 | make records | Run of 2026-12-22, on the model at every corner, with the transistors beside it at tt: gain at all 16 codes, input P1dB -21.0 to -16.7 dBm (transistors 0.96 dB down at the model's tt point), IIP3 -11.9 to -7.7 dBm, a 1 Mbps OOK train, and the trim search on the model within one code of the transistors' | Datasheet, section 10 |
@@ -143,7 +172,7 @@ The tests, as CI runs them. The command creates build/venv from requirements.txt
 
     make check
 
-`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools, the kit and the flow above are present, and then calls `make check`. Its wall time for this landing was 1178 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22.
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools, the kit and the flow above are present, and then calls `make check`. Its wall time for this landing was 1512 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22 (commit a1ecebb).
 
 ## 4 Ports
 
