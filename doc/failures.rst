@@ -353,3 +353,15 @@ with pbias, which only the 5 uA diode recharges, and the diode is slowest at
 ss_cold. Each bit is now decided one window later: the window after a change
 only lets the DAC settle, and the decision reads the next, 1954 ns after the
 change. A search takes 9 or 11 symbols in place of 5 or 6.
+
+4.6 CI over 30 minutes
+======================
+
+With the function rows in closed loop and the code-step bench, .ci/run took
+1512 s and then 1859 s on 8 cores in two clean clones of 2026-12-22, the
+second over the 30 minutes allowed. The sign-off of signoff/lna.toml held
+9129 s of runs, 1141 s on 8 cores if none waited, but signoff started them in
+the order of the rows, so the four code-step runs (about 235 s each) started
+only after 954 s, when every other run had begun. The project rows now come
+longest first (code_step, settling_cm_open, then the rest), so those runs
+start beside the function runs.
