@@ -365,3 +365,12 @@ the order of the rows, so the four code-step runs (about 235 s each) started
 only after 954 s, when every other run had begun. The project rows now come
 longest first (code_step, settling_cm_open, then the rest), so those runs
 start beside the function runs.
+
+That order gave 1892 s in the next clean clone, with other work on the
+machine. The planted faults run side by side with about two jobs each, so
+the DAC fault's four model runs took two rounds of about 290 s. Half of each
+model run was a transistor turn-on that repeats the settle bench at the same
+code. The model bench no longer runs it, the datasheet's model table takes
+the transistors' settling from the settle bench of the same run, and the
+records bench runs its own. A model run at tt then took 174 s in place of
+about 290 s, with the same figures.

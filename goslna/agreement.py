@@ -37,7 +37,6 @@ def model(corner, result):
                        osdi=osdi, writes=["model_settle_wave.txt"])
     time, wave = tone.read_columns(corner.folder / "model_settle_wave.txt", ["vctl", "vout"])
     model_settle = decks.settle_figures(time, wave, corner.vdd)
-    transistor_settle = decks.settle(corner, result)
 
     gain = model_gains[result.code]
     figures = {"error_db": abs(gain - transistor["gain_7g9_db"]),
@@ -45,7 +44,6 @@ def model(corner, result):
                "gain_transistor_db": transistor["gain_7g9_db"],
                "step_max_db": decks.max_step(model_gains),
                "range_db": model_gains[-1] - model_gains[0],
-               "settle_ns": model_settle["settle_ns"],
-               "settle_transistor_ns": transistor_settle["settle_ns"]}
+               "settle_ns": model_settle["settle_ns"]}
     figures.update({f"param_{name}": measured[name] for name in vamodel.PARAMETERS})
     return figures

@@ -198,6 +198,7 @@ def sweep(corner, code, top, osdi, prefix):
 def records(corner, result):
     """The model bench first (it writes the model of this run), then the records on it."""
     figures = agreement.model(corner, result)
+    figures["settle_transistor_ns"] = decks.settle(corner, result)["settle_ns"]
     top = corner.folder / "lna_model.spice"
     osdi = [vamodel.osdi_path()]
 

@@ -7,16 +7,21 @@ import pytest
 from goslna import model_table, spice, vamodel
 
 
-def write_run(root, corners=model_table.CORNERS, drop=None, garble=None):
+def write_run(root, corners=model_table.CORNERS, drop=None, garble=None, settle=True):
     for index, corner in enumerate(corners):
         folder = root / "spec" / "model" / corner
         folder.mkdir(parents=True)
-        lines = [f"{name} = {index + 1.5}" for name in model_table.FIGURES]
+        lines = [f"{name} = {index + 1.5}" for name in model_table.FIGURES
+                 if name != "settle_transistor_ns"]
         lines += [f"param_{name} = {index + 0.25}" for name in vamodel.PARAMETERS]
         lines = [line for line in lines if not (drop and line.startswith(drop + " "))]
         if garble:
             lines = [f"{garble} = x" if line.startswith(garble + " ") else line for line in lines]
         (folder / "command.log").write_text("\n".join(lines) + "\n")
+        if settle:
+            folder = root / "spec" / "settle" / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"picked_code = 6\nsettle_ns = {index + 10.5}\n")
 
 
 def test_table_holds_every_parameter_at_every_corner(tmp_path):
@@ -26,6 +31,8 @@ def test_table_holds_every_parameter_at_every_corner(tmp_path):
     assert lines[1] == "Name,tt,ss_hot,ss_cold,ff_cold"
     assert "error_db,1.5,2.5,3.5,4.5" in lines
     assert "tank2_rdc,0.25,1.25,2.25,3.25" in lines
+    assert "settle_ns,1.5,2.5,3.5,4.5" in lines
+    assert "settle_transistor_ns,10.5,11.5,12.5,13.5" in lines
     assert len(lines) == 2 + len(model_table.FIGURES) + len(vamodel.PARAMETERS)
 
 
@@ -39,3 +46,6 @@ def test_missing_corner_parameter_or_number_fails(tmp_path):
     write_run(tmp_path / "c", garble="error_db")
     with pytest.raises(spice.SpiceError):
         model_table.table(tmp_path / "c", "run")
+    write_run(tmp_path / "d", settle=False)
+    with pytest.raises(spice.SpiceError, match="settle"):
+        model_table.table(tmp_path / "d", "run")
