@@ -172,7 +172,7 @@ The tests, as CI runs them. The command creates build/venv from requirements.txt
 
     make check
 
-`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools, the kit and the flow above are present, and then calls `make check`. Its wall time for this landing was 1512 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22 (commit a1ecebb).
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools, the kit and the flow above are present, and then calls `make check`. Its wall time for this landing was 1621 s on 8 cores, in a clean clone with an empty HOME on 2026-12-22 (commit 04b303e), with other work on the machine. Earlier clean clones of the same day took 1512 s (a1ecebb), 1859 s and 1892 s, before the project rows were ordered longest first and the model bench stopped repeating the settle bench's turn-on.
 
 ## 4 Ports
 
