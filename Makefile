@@ -20,7 +20,7 @@ export PDK      := ihp-sg13g2
 # the command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff venv model lna bench layout ladder trim-range mc crossings records record-plots plots layout-plot datasheet search-plot clean
+.PHONY: check test signoff venv model lna bench layout ladder trim-range mc crossings records record-plots plots layout-plot datasheet search-plot noise-budget clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -87,10 +87,10 @@ build/model/step_limit.osdi: benches/step_limit.va
 # Layout of the drawn core, from the kit's Magic generators
 # ----------------------------------------------------------------------------
 
-LAYOUT_CELLS := lna_stage1 lna_stage2 lna_switch lna_trim_dac
+LAYOUT_CELLS := lna_stage1 lna_stage2 lna_switch lna_trim_dac lna_core
 MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/lna_core.lef
 
 # one work folder per cell, since Magic writes its generated cells there
 build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl
@@ -102,9 +102,17 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/build.tcl
 	  || { tail -20 ../$*.log; exit 1; }
 	test -s $@
 
-# picture of the drawn core for the README, doc/layout.png
+# the macro draws its four cells again in its own session, and writes its
+# LEF abstract beside the GDS
+build/layout/lna_core.gds: layout/lna_stage1.tcl layout/lna_stage2.tcl layout/lna_switch.tcl \
+                           layout/lna_trim_dac.tcl
+
+build/layout/lna_core.lef: build/layout/lna_core.gds
+	test -s $@
+
+# picture of the drawn macro for the README, doc/layout.png
 layout-plot: layout
-	klayout -zz -r layout/plot.py -rd cells="$(LAYOUT_CELLS:%=build/layout/%.gds)" \
+	klayout -zz -r layout/plot.py -rd cells=build/layout/lna_core.gds \
 	  -rd layers=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp -rd out=doc/layout.png
 
 # ----------------------------------------------------------------------------
@@ -118,7 +126,7 @@ ladder: venv layout model
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) gate_impedance --corner $$corner --out build/ladder/$$corner || exit 1; \
 	done
-	$(PYTHON) -m goslna.ladder circuits/lna_match.spice $(LADDER_C12_FF) \
+	$(PYTHON) -m goslna.ladder circuits/lna_ladder.spice,circuits/lna_ladder_coils.spice $(LADDER_C12_FF) \
 	  $(foreach corner,$(CORNERS),$(corner)=build/ladder/$(corner)/spec/gate_impedance/$(corner)/gate_impedance.txt) \
 	  > build/ladder/ladder.log || { cat build/ladder/ladder.log; exit 1; }
 	cat build/ladder/ladder.log
@@ -199,6 +207,18 @@ plots: venv layout model
 	  cp build/signoff/lna.sim.curves/spec/curves/$$corner/curves_*.txt build/curves/$$corner/; \
 	done
 	$(PYTHON) -m goslna.plots build/curves doc/curves.png "drawn cells extracted, make plots, $$(date +%F)"
+
+# output noise by device group at tt and ss_hot, the datasheet's noise budget
+NOISE_BUDGET_CORNERS := tt ss_hot
+noise-budget: venv layout model
+	rm -rf build/noise_budget
+	for corner in $(NOISE_BUDGET_CORNERS); do \
+	  signoff sim $(CONFIG) noise_budget --corner $$corner --out build/noise_budget/$$corner || exit 1; \
+	done
+	for corner in $(NOISE_BUDGET_CORNERS); do \
+	  echo "== noise budget at $$corner"; \
+	  cat build/noise_budget/$$corner/spec/noise_budget/$$corner/noise_budget.rst || exit 1; \
+	done
 
 # timing picture of one search on the extracted core at tt, doc/search_timing.png
 search-plot: venv layout model

@@ -38,7 +38,7 @@ Vtrim0  t0s  vssi  dc 0 pwl(0 {vdd*bit0(c0)}
 
 .csparam vhigh={vdd}
 .csparam stop={tstop}
-.save v(xdut.vb1) v(xdut.vb2) v(vssi)
+.save v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(vssi)
 
 .control
 * settled outputs at every code
@@ -54,8 +54,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim1 dc = $&level1
   alter vtrim0 dc = $&level0
   op
-  let vb1 = v(xdut.vb1) - v(vssi)
-  let vb2 = v(xdut.vb2) - v(vssi)
+  let vb1 = v(xdut.xcore.vb1) - v(vssi)
+  let vb2 = v(xdut.xcore.vb2) - v(vssi)
   echo "level_vb1_$code = $&vb1"
   echo "level_vb2_$code = $&vb2"
   destroy
@@ -64,8 +64,8 @@ end
 * code sequence, 1 ns steps while the LNA is off
 setplot const
 tran 1n $&stop 0 1n
-let vb1 = v(xdut.vb1) - v(vssi)
-let vb2 = v(xdut.vb2) - v(vssi)
+let vb1 = v(xdut.xcore.vb1) - v(vssi)
+let vb2 = v(xdut.xcore.vb2) - v(vssi)
 wrdata code_step_wave.txt vb1 vb2
 .endc
 .end

@@ -12,9 +12,9 @@ UWB LNA turn-on without a tone for the behavioural model
 Vsp      sp       sref     dc 0
 Vctrl    vctrl_s  vssi     pwl(0 0 1n 0 1.1n {vdd})
 
-.save v(vctrl) v(vssi) v(xdut.cas) i(vboard)
-.save l.xdut.xmatch.xlsp.l1#branch l.xdut.xmatch.xlsn.l1#branch
-.save l.xdut.xload2.xld2p.l1#branch l.xdut.xload2.xld2n.l1#branch
+.save v(vctrl) v(vssi) v(xdut.xcore.cas) i(vboard)
+.save l.xdut.xcoils1.xlsp.l1#branch l.xdut.xcoils1.xlsn.l1#branch
+.save l.xdut.xcoils3.xld2p.l1#branch l.xdut.xcoils3.xld2n.l1#branch
 
 .control
 * plain Newton fails on the replicas, so gmin stepping starts at once
@@ -22,9 +22,9 @@ option noopiter
 tran 10p 30.1n 0 10p
 linearize
 let vctl = v(vctrl) - v(vssi)
-let vcas = v(xdut.cas) - v(vssi)
-let stage1 = (l.xdut.xmatch.xlsp.l1#branch + l.xdut.xmatch.xlsn.l1#branch)/2
-let stage2 = (l.xdut.xload2.xld2p.l1#branch + l.xdut.xload2.xld2n.l1#branch)/2
+let vcas = v(xdut.xcore.cas) - v(vssi)
+let stage1 = (l.xdut.xcoils1.xlsp.l1#branch + l.xdut.xcoils1.xlsn.l1#branch)/2
+let stage2 = (l.xdut.xcoils3.xld2p.l1#branch + l.xdut.xcoils3.xld2n.l1#branch)/2
 let supply = -i(vboard)
 wrdata model_turnon_wave.txt vctl vcas stage1 stage2 supply
 .endc

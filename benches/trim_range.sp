@@ -18,10 +18,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim1 dc = $&level1
   alter vtrim0 dc = $&level0
   op
-  let replica1 = @n.xdut.xstage1.xmb1.nsg13_lv_nmos[ids]
-  let stage1 = @n.xdut.xstage1.xmn1.nsg13_lv_nmos[ids]
-  let replica2 = @n.xdut.xstage2.xmb2.nsg13_lv_nmos[ids]
-  let stage2 = @n.xdut.xstage2.xmn5.nsg13_lv_nmos[ids]
+  let replica1 = @n.xdut.xcore.xstage1.xmb1.nsg13_lv_nmos[ids]
+  let stage1 = @n.xdut.xcore.xstage1.xmn1.nsg13_lv_nmos[ids]
+  let replica2 = @n.xdut.xcore.xstage2.xmb2.nsg13_lv_nmos[ids]
+  let stage2 = @n.xdut.xcore.xstage2.xmn5.nsg13_lv_nmos[ids]
   echo "code_replica1_$code = $&replica1"
   echo "code_stage1_$code = $&stage1"
   echo "code_replica2_$code = $&replica2"

@@ -1,27 +1,16 @@
 * ----------------------------------------------------------------------------
 * lna.spice    Top cell of the UWB receive LNA
 * ----------------------------------------------------------------------------
+* The drawn macro lna_core with the coils that the integrator draws beside it.
 
 .subckt lna rfp rfn outp outn vctrl trim3 trim2 trim1 trim0 iref vdd vss
 
-* input ladder and degeneration
-xmatch  rfp rfn g1p g1n s1p s1n vb1 vss                 lna_match
+xcore   rfp rfn outp outn vctrl trim3 trim2 trim1 trim0 iref vdd vss
++       n1p n1n g1p g1n s1p s1n d1p d1n                          lna_core
 
-* stage 1 and its tank
-xstage1 g1p g1n s1p s1n d1p d1n cas vb1 vdd vss         lna_stage1
-xload1  d1p d1n g2p g2n vb1 vb2 vdd vss                 lna_load1
-
-* stage 2 and its tank
-xstage2 g2p g2n outp outn cas vb2 vdd vss               lna_stage2
-xload2  outp outn vdd vss                               lna_load2
-
-* power switch and bias
-xswitch vctrl cas vdd vss                               lna_switch
-xdac    iref trim3 trim2 trim1 trim0 vb1 vb2 vdd vss    lna_trim_dac
-
-* routing between the drawn cells, which is not drawn
-xcwcas  cas  vss  cparasitic  c=15f
-xcwvb1  vb1  vss  cparasitic  c=5f
-xcwvb2  vb2  vss  cparasitic  c=5f
+* coils of the ladder, the degeneration and both tanks
+xcoils1 n1p n1n g1p g1n s1p s1n vss                              lna_ladder_coils
+xcoils2 d1p d1n vdd                                              lna_tank1_coils
+xcoils3 outp outn vdd                                            lna_tank2_coils
 
 .ends lna

@@ -1,41 +1,10 @@
 * ----------------------------------------------------------------------------
-* lna_load1.spice    Stage 1 tank, coupling and bias bypass
+* lna_load1.spice    Stage 1 tank with its coils, as the model's blocks name it
 * ----------------------------------------------------------------------------
+* The drawn coupling, Rb2 and bypass (lna_coupling) with the load coils LD1
+* outside the macro.
 
 .subckt lna_load1 d1p d1n g2p g2n vb1 vb2 vdd vss
-
-* ------------------------------------------------------------------ tank coils
-* 4.3 nH tunes the extracted drain node of Mn3, with Cc and the Mn5 gate,
-* a little above the band centre, against the fall of the input pair's
-* drive with frequency
-XLD1p  vdd   d1p   ind_q10   l=4.3n
-XLD1n  vdd   d1n   ind_q10   l=4.3n
-
-* ------------------------------------------------------------------ coupling
-* 150 fF against about 40 fF of Mn5 gate and wiring loses 2 dB
-XCcp   d1p   g2p   cap_cmim  w=10u  l=10u
-XCcn   d1n   g2n   cap_cmim  w=10u  l=10u
-
-* ------------------------------------------------------------------ Rb2
-* About 0.36 kohm sets the loaded Q of tank 1 near 1.5 for a flat band and
-* gives the Mn5 gate a bias time constant with Cc of about 0.07 ns.
-XRb2p  vb2   g2p   vss  rppd  w=2u  l=2.5u
-XRb2n  vb2   g2n   vss  rppd  w=2u  l=2.5u
-
-* ------------------------------------------------------------------ bias bypass
-* 2.1 pF each. The turn-on kick and the package ring reach vb1 and vb2
-* through Rb1, Rb2 and the junctions of the DAC's output devices to vdd,
-* and 340 fF left the envelope 10% high 5 ns after the edge at ff with wcs
-* passives.
-XCb1   vb1   vss   cap_cmim  w=37u  l=37u
-XCb2   vb2   vss   cap_cmim  w=37u  l=37u
-
-* ------------------------------------------------------------------ wire loads
-XCwd1p d1p   vss   cparasitic  c=5f
-XCwd1n d1n   vss   cparasitic  c=5f
-XCwg2p g2p   vss   cparasitic  c=3f
-XCwg2n g2n   vss   cparasitic  c=3f
-XCwvb1 vb1   vss   cparasitic  c=3f
-XCwvb2 vb2   vss   cparasitic  c=3f
-
+xcoupling d1p d1n g2p g2n vb1 vb2 vss   lna_coupling
+xcoils    d1p d1n vdd                   lna_tank1_coils
 .ends lna_load1

@@ -162,12 +162,16 @@ def cmim_capacitance(width_um, length_um):
     return CMIM_AREA * width_um * length_um + CMIM_PERIMETER * 2 * (width_um + length_um)
 
 
-def drawn_ladder(path):
-    """The ladder that lna_match.spice holds; a part it leaves out is zero."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise LadderError(f"cannot read {path}: {error}") from error
+def drawn_ladder(*paths):
+    """The ladder that the files hold (its capacitors in lna_ladder.spice and
+    its coils in lna_ladder_coils.spice); a part they leave out is zero."""
+    lines = []
+    for path in paths:
+        try:
+            lines.extend(Path(path).read_text().splitlines())
+        except OSError as error:
+            raise LadderError(f"cannot read {path}: {error}") from error
+    path = " and ".join(str(path) for path in paths)
     parts = {}
     for line in lines:
         match = INSTANCE.match(line)
@@ -293,12 +297,12 @@ def print_corners(label, cases, values):
 
 
 def main(argv):
-    """python3 -m goslna.ladder CELL C12_FF CORNER=TABLE [CORNER=TABLE ...]"""
+    """python3 -m goslna.ladder FILE[,FILE] C12_FF CORNER=TABLE [CORNER=TABLE ...]"""
     if len(argv) < 4:
         print(main.__doc__, file=sys.stderr)
         return 2
     try:
-        drawn = drawn_ladder(argv[1])
+        drawn = drawn_ladder(*argv[1].split(","))
         c12 = float(argv[2]) * 1e-15
         cases = []
         for item in argv[3:]:

@@ -150,3 +150,114 @@ proc lna::write {cell folder} {
     save $folder/$cell.mag
     gds write $folder/$cell.gds
 }
+
+# ----------------------------------------------------------------------------
+# Macro assembly
+# ----------------------------------------------------------------------------
+
+# Instance of a finished cell with its bounding box's lower-left corner at
+# x y. Orientation as Magic's getcell takes it (0, 90 clockwise, 270, h ...).
+# Returns the bounding box of the placed instance.
+proc lna::child {cell name x y {orientation 0}} {
+    variable placements
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    set own [box values]
+    select clear
+    load $parent
+    box $x $y $x $y
+    getcell $cell $orientation
+    identify $name
+    move to $x $y
+    set placed [box values]
+    set placements($name) [list $cell $own $placed $orientation]
+    select clear
+    return $placed
+}
+
+# Centre {x y} of a label of a placed instance, in this cell
+proc lna::pin_of {name label} {
+    variable placements
+    lassign $placements($name) cell own placed orientation
+    return [label_at $cell $orientation [lindex $placed 0] [lindex $placed 1] $label]
+}
+
+# Centre {x y} of a cell's label if the cell were placed with its bounding
+# box's lower-left corner at x y
+proc lna::label_at {cell orientation x0 y0 label} {
+    set parent [cellname list self]
+    load $cell
+    select top cell
+    set own [box values]
+    box -9999 -9999 -9999 -9999
+    findlabel $label
+    set found [box values]
+    select clear
+    load $parent
+    if {[lindex $found 0] == -9999} {
+        error "cell $cell has no label $label"
+    }
+    lassign $own ox1 oy1 ox2 oy2
+    set u [expr {([lindex $found 0] + [lindex $found 2]) / 2.0 - $ox1}]
+    set v [expr {([lindex $found 1] + [lindex $found 3]) / 2.0 - $oy1}]
+    set width  [expr {$ox2 - $ox1}]
+    set height [expr {$oy2 - $oy1}]
+    switch -- $orientation {
+        0   { set x $u;                    set y $v }
+        90  { set x $v;                    set y [expr {$width - $u}] }
+        180 { set x [expr {$width - $u}];  set y [expr {$height - $v}] }
+        270 { set x [expr {$height - $v}]; set y $u }
+        h   { set x [expr {$width - $u}];  set y $v }
+        v   { set x $u;                    set y [expr {$height - $v}] }
+        default { error "orientation $orientation is not handled" }
+    }
+    return [list [snap [expr {$x0 + $x}]] [snap [expr {$y0 + $y}]]]
+}
+
+# Plain label on metal, with no port
+proc lna::tag {name layer x y} {
+    box [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+}
+
+# Cell of marker rectangles that Magic cannot paint, such as EXTBlock. A
+# small GDS file is written here and read back read-only, so that Magic
+# copies its layers unchanged into the GDS that it writes. Rectangles are
+# {x1 y1 x2 y2} in microns on the 1 nm database grid.
+proc lna::gds_record {type data} {
+    return [binary format S [expr {[string length $data] + 4}]][binary format H4 $type]$data
+}
+
+proc lna::gds_string {value} {
+    if {[string length $value] % 2} { append value \0 }
+    return $value
+}
+
+proc lna::marker_cell {name layer datatype rectangles folder} {
+    set stamp [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
+    set body [gds_record 0002 [binary format S 600]]
+    append body [gds_record 0102 $stamp] [gds_record 0206 [gds_string $name]]
+    # database unit of 1 nm, user unit of 1 um
+    append body [gds_record 0305 [binary format H32 3e4189374bc6a7ef3944b82fa09b5a51]]
+    append body [gds_record 0502 $stamp] [gds_record 0606 [gds_string $name]]
+    foreach rectangle $rectangles {
+        lassign [lmap value $rectangle {expr {int(round($value * 1000))}}] x1 y1 x2 y2
+        append body [gds_record 0800 ""] [gds_record 0d02 [binary format S $layer]] \
+            [gds_record 0e02 [binary format S $datatype]] \
+            [gds_record 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]] \
+            [gds_record 1100 ""]
+    }
+    append body [gds_record 0700 ""] [gds_record 0400 ""]
+    set path [file join $folder $name.gds]
+    set file [open $path wb]
+    puts -nonewline $file $body
+    close $file
+
+    set parent [cellname list self]
+    gds readonly true
+    gds read $path
+    gds readonly false
+    load $parent
+    return $name
+}

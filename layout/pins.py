@@ -12,6 +12,10 @@ import klayout.db as db
 LAYERS = {(8, 25): "Metal1", (10, 25): "Metal2", (30, 25): "Metal3",
           (50, 25): "Metal4", (67, 25): "Metal5"}
 
+# Every port lies at the outline's edge. A label further in names an inner
+# net for probes, such as vb1 in the macro.
+EDGE = 1.5  # um
+
 
 def fail(message):
     print(f"pins: {message}", file=sys.stderr)
@@ -44,8 +48,11 @@ for path in names:
             if key not in LAYERS:
                 fail(f"{top.name}: label {shape.text_string} on layer {info} that is not a pin layer")
             where = shape.dtext.position()
-            rows.append((top.name, shape.text_string, LAYERS[key],
-                         where.x - box.left, where.y - box.bottom))
+            x, y = where.x - box.left, where.y - box.bottom
+            name = shape.text_string
+            if min(x, y, box.width() - x, box.height() - y) > EDGE:
+                name += " (inner label)"
+            rows.append((top.name, name, LAYERS[key], x, y))
             found += 1
     if found == 0:
         fail(f"{top.name} has no pin label")

@@ -88,7 +88,8 @@ def test_command_needs_the_typical_corner(tmp_path):
     table = tmp_path / "gate.txt"
     columns = [FREQUENCY, np.full(FREQUENCY.shape, 110.0), FREQUENCY, np.full(FREQUENCY.shape, -280.0)]
     np.savetxt(table, np.column_stack(columns))
-    cell = Path(__file__).parent.parent / "circuits" / "lna_match.spice"
+    circuits = Path(__file__).parent.parent / "circuits"
+    cell = f"{circuits / 'lna_ladder.spice'},{circuits / 'lna_ladder_coils.spice'}"
     assert ladder.main(["ladder", str(cell), "50", f"ss_hot={table}"]) == 1
     assert ladder.main(["ladder", str(cell), "50", f"nocorner={table}"]) == 1
     assert ladder.main(["ladder", str(cell), "50", f"tt={table}"]) == 0
@@ -134,6 +135,21 @@ xc2p    g1p   vss   cap_cmim  w=2u   l=3u
     assert drawn.c1 == 0.0
     assert drawn.c2 == pytest.approx(9e-15 + 40e-18 * 10)
     assert drawn.l2 == pytest.approx(6e-9)
+
+
+def test_drawn_ladder_is_read_from_capacitors_and_coils_apart(tmp_path):
+    capacitors = tmp_path / "ladder.spice"
+    capacitors.write_text("xc01p rfp n1p cap_cmim w=10u l=10u\n"
+                          "xc12p n1p g1p cap_cmim w=5u l=5u\nxc2p g1p vss cap_cmim w=2u l=3u\n")
+    coils = tmp_path / "coils.spice"
+    coils.write_text("xl1p n1p vss ind_q15 l=1.5n\nxl2 g1p g1n ind_q15 l=6n\n")
+    for order in ((capacitors, coils), (coils, capacitors)):
+        drawn = ladder.drawn_ladder(*order)
+        assert drawn.c01 == pytest.approx(150e-15 + 40e-18 * 40)
+        assert drawn.l1 == pytest.approx(1.5e-9)
+        assert drawn.l2 == pytest.approx(6e-9)
+    with pytest.raises(ladder.LadderError, match="xl1p"):
+        ladder.drawn_ladder(capacitors)
 
 
 def test_drawn_ladder_missing_a_part_fails(tmp_path):
