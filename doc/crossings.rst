@@ -97,7 +97,41 @@ model, the detector and the model's .ac gain agree within 0.072 dB
 (search_logic bench). The codes lie within one of each other at every
 crossing, so the row search_agreement holds there too.
 
-1.4 Failures met here
+1.4 On the drawn macro
+======================
+
+make crossings was run again on 2026-12-22 with every device but the coils
+drawn in the macro lna_core and simulated from its extraction. Every row
+held at every crossing, and the target ended without a miss. The table
+below gives its figures.
+
+=============================  ==========  ==========  ==========  ============
+Figure                         ff_hot      ss_bcs      ff_wcs      Limit
+=============================  ==========  ==========  ==========  ============
+Picked code, 8 samples         11 to 13    12 to 13    3 to 5      1 to 14
+Trim offset, 8 samples (dB)    -0.14 to    -0.08 to    -0.27 to    -1 to +1
+                               +0.11       +0.13       +0.28
+gain.gain_min_db (dB)          27.06       27.18       26.71       at least 24
+match.s11_max_db (dB)          -19.13      -19.73      -12.99      at most -6
+settle.settle_ns (ns)          0.75        0.90        1.76        at most 5
+Code that the logic picks      13          15          4           none
+Python reference, same rule    13          14          4           none
+function.gain_db (dB)          28.58       28.73       28.45       at least 24
+=============================  ==========  ==========  ==========  ============
+
+The codes are one or two higher than in section 1.2, because the macro
+gives less 7.9 GHz gain at a given code. At ss_bcs the trim search logic ran out of
+range: every trial up to code 15 read below the 28.95 dB threshold, so it
+kept code 15 and set pinned_high, although the pulse gain there is still
+28.73 dB. The Python search picks 13 with 8 samples, one code inside the
+row trim_margin, so the top of the trim range is nearly used up at that
+crossing. A higher gain at the nominal code, or a DAC base of fewer units,
+could restore the margin, and the ladder and tanks have not been retuned
+against the macro yet. The cells' own rows held at the crossings as
+before (copy ratios 0.990 to 1.050, cas rise at most 83.3 ps, DAC error at
+most 2.64%).
+
+1.5 Failures met here
 =====================
 
 The first run of make crossings on the extracted core missed the settling

@@ -212,9 +212,8 @@ extracted netlists.
 
 The calibration logic and the plan of the drawn macro were reviewed before
 design work by a reviewer who had only the specification and the plan, with
-the landed circuits and records to read. The findings on the trim search
-are covered below. SR-2 concerns the drawn macro, which is not built yet,
-and is kept here with the row that will cover it.
+the landed circuits and records to read. Every finding is covered below,
+SR-2 by the drawn macro lna_core.
 
 2.1 Findings
 ============
@@ -246,8 +245,9 @@ The findings of the review of the trim search logic are listed below.
      - fatal
      - The four drawn cells stay listed beside lna_core, and the passive
        groups stay schematic subcircuits.
-     - Not built yet (the drawn macro is listed in signoff/pending). Rows
-       model and model_step and the fault dac_msb_group_half will cover it.
+     - Rows model and model_step at every corner with lna_core drawn and
+       extracted, and the fault dac_msb_group_half, which redraws the DAC
+       inside the macro.
    * - SR-3
      - Turning on the DAC's MSB shares its unit gates with pbias, which only
        the 5 uA diode holds, so a bit decided in the next window could read

@@ -374,3 +374,84 @@ code. The model bench no longer runs it, the datasheet's model table takes
 the transistors' settling from the settle bench of the same run, and the
 records bench runs its own. A model run at tt then took 174 s in place of
 about 290 s, with the same figures.
+
+===================================
+5 Design failures of the drawn macro
+===================================
+
+Each failure met while lna_core was drawn and signed off is noted below,
+from make layout and signoff runs of signoff/lna_core.toml on 2026-12-22.
+
+5.1 Children in one Magic session
+=================================
+
+Reading the four cells' GDS into one Magic session clashes on the names of
+the generators' device cells, which every cell's own run names alike. The
+macro draws its four cells again in its own session from their scripts. A
+KLayout XOR of the cells so drawn against their own GDS showed no
+difference. The scripts then met three traps of one shared interpreter. A
+`load` of the parent after `select top cell` in a child kept the child as
+the edit cell, so instances landed in the wrong cell, until `select clear`
+was added first. A bare `snap` called Magic's own command and placed both
+stages at x = 0. A procedure named lna::instance hid Magic's `instance`
+inside the namespace and broke lna::device, so it is lna::child. The DAC's
+script also sets a global `source`, so the macro keeps its own variables in
+its namespace.
+
+5.2 EXTBlock and the LEF outline
+================================
+
+Magic leaves EXTBlock out of the GDS of an rppd. The macro writes a small
+GDS cell of EXTBlock rectangles and reads it back read-only. Its 5 nm
+placeholder at the origin stretched the LEF's SIZE, so the macro's lower
+left corner is now its origin.
+
+5.3 DRC and LVS of the wiring
+=============================
+
+The first extraction reported "port n1p lacks 1 cap_cmim top plate": the
+connector to C12 assumed the MIM's 0.6 um inset, and the top plate is
+inset 0.8 um. Stacks on the rppd terminals doubled the generator's own
+Via1 (V1.a, V1.b) and now start at Metal2. The guarded PMOS of the loading
+left its lower gate pad below the Metal2 minimum area (M2.d), and the pad
+is extended. TopVia1 needs 0.32 um of TopMetal1 beyond Magic's via5 area,
+so stacks through it grow by 0.35 um, and joins are squared off (M4.b,
+TM2.b).
+
+5.4 Floating-net ties in the noise budget
+=========================================
+
+signoff ties each floating net of an extraction to ground through 1e15 ohm
+(Rfloat0 to Rfloat5 in lna_core). The noise budget found these resistors
+in no group and stopped. A plain resistor of 1e12 ohm or more is now such
+a tie, in the group of shorted dummies, and adds nothing measurable.
+
+5.5 Noise amplitudes taken as powers
+====================================
+
+The first noise budget added ngspice's per-device noise vectors as they
+were, and the sum missed the total output noise by a factor of about
+5e8. The vectors are amplitude densities in V/rtHz, and each is now
+squared before it is added.
+
+5.6 Gain at the band edge on the macro
+======================================
+
+The schematic leaves carried estimated wire loads (3 to 5 fF a node, 15 fF
+on cas). Without them and before the macro was drawn, the lowest in-band
+gain at tt fell from 27.66 to 26.43 dB and the search picked code 5. On
+the macro's extraction the same bench gave 26.71 dB at code 6, with 28.40
+dB at 7.9 GHz, so the routing stands in for the estimates. Every row was
+judged on the macro as drawn, with no retuning of the ladder or tanks.
+
+5.7 Trim range at the ss_bcs crossing
+=====================================
+
+make crossings on the macro (2026-12-22) found the trim search logic
+pinned high at the crossing of slow transistors with fast passives: code
+15 still read below the 28.95 dB threshold, and the pulse gain was 28.73
+dB. On the macro every corner needs one or two codes more than on the
+schematic leaves with estimated wire loads to reach the target, so its
+7.9 GHz gain at a given code is lower. Every row still holds there, and the Python search picks 12
+to 13 with 8 samples. The fix, a higher nominal gain or a smaller DAC base,
+is not made yet.

@@ -18,7 +18,9 @@ the range under mismatch. The run is::
 
     make mc
 
-The figures below come from make mc of 2026-12-22. The target stopped after
+The figures below come from make mc of 2026-12-22 on the core before the
+macro was drawn, with the four drawn cells extracted and the passives as
+schematics with estimated wire loads. The target stopped after
 the trim bench at ss_cold, because a missed row ended it, and the
 ss_cold sweep and both ff_cold benches were run afterwards with the same
 commands. The target now runs every bench to its end and fails afterwards.
@@ -54,7 +56,30 @@ load is at its highest. A lower nominal gain would move the slow and
 fast-passive crossing, which already picks codes up to 13 over 8 samples,
 to the top of the range, so the centre was left where it is.
 
-1.4 Replicas
+1.4 On the drawn macro
+======================
+
+make mc was run again on 2026-12-22 with every device but the coils drawn
+in the macro lna_core and simulated from its extraction. Every sample met
+every row, and the target ended without a miss. The table below gives the
+spread over the samples at each corner.
+
+=========  ============  ==================  ================  =================  ==============
+Corner     Picked code   Offset (dB)         Untrimmed σ (dB)  Largest step (dB)  Range (dB)
+=========  ============  ==================  ================  =================  ==============
+tt         5 to 9        -0.24 to +0.25      0.60              0.81 to 0.86       7.29 to 7.79
+ss_hot     6 to 10       -0.23 to +0.18      0.49              0.77 to 0.83       6.26 to 6.88
+ss_cold    2 to 6        -0.30 to +0.31      0.55              0.74 to 0.80       6.10 to 6.76
+ff_cold    6 to 11       -0.23 to +0.22      0.63              0.75 to 0.80       7.11 to 7.53
+=========  ============  ==================  ================  =================  ==============
+
+The gain before trim spans 26.08 to 30.68 dB over the 160 samples, the
+picked codes are one or two higher than before the macro, and the sample at
+ss_cold that picked code 0 (section 1.3) is gone. Every sample keeps a code
+of reach at both ends, and the project's row trim_margin holds with 40
+samples too.
+
+1.5 Replicas
 ============
 
 Each stage's replica is one 1.5 um finger of its pair and of its cascode,
