@@ -4,7 +4,7 @@
 
 import sys
 
-from . import agreement, decks, records, search, spice, tone, trim
+from . import agreement, decks, noise_budget, records, search, spice, tone, trim
 
 # The function bench's Python search aims at the detector's threshold, so
 # that its reference code follows the on-chip search's rule
@@ -25,6 +25,7 @@ BENCHES = {
     "curves":      decks.curves,
     "model":       agreement.model,
     "records":     records.records,
+    "noise_budget": noise_budget.noise_budget,
 }
 
 
@@ -40,7 +41,7 @@ def main(argv):
         print(result.message())
         figures = {"picked_code": result.code}
         figures.update(BENCHES[argv[1]](corner, result))
-    except (spice.SpiceError, tone.WaveformError, trim.TrimError, ValueError) as error:
+    except (spice.SpiceError, tone.WaveformError, trim.TrimError, ValueError, OSError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -44,6 +44,10 @@ class Row:
     stretch: bool
     no_corners: str = ""
 
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
 
 @dataclass
 class Value:
@@ -399,17 +403,17 @@ def limit_text(row, unit=""):
 
 def source(row, label):
     if row.no_corners:
-        return NO_CORNER_SOURCES[row.figure.split(".")[0]][0]
-    if row.figure.split(".")[0] == MODEL_BENCH:
+        return NO_CORNER_SOURCES[row.bench][0]
+    if row.bench == MODEL_BENCH:
         return f"model and {label}"
     return label
 
 
 def source_phrase(row, label):
     if row.no_corners:
-        return NO_CORNER_SOURCES[row.figure.split(".")[0]][1]
+        return NO_CORNER_SOURCES[row.bench][1]
     netlists = "extracted netlists" if label == "extracted" else "schematics"
-    if row.figure.split(".")[0] == MODEL_BENCH:
+    if row.bench == MODEL_BENCH:
         return f"from the model and the {netlists}"
     return f"simulated on the {netlists}"
 

@@ -5,12 +5,11 @@
 import math
 import os
 import re
-import sys
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import datasheet, spice, tone, trim
+from . import datasheet, spice, trim
 
 BENCH = "noise_budget"
 RAW_FILE = "noise_budget.raw"
@@ -646,7 +645,8 @@ def group_shares(placements, powers, output, source, frequency):
     added = sum(shares.values())
     if abs(added - 100.0) > SUM_TOLERANCE_PCT:
         raise BudgetError(f"shares at {frequency / 1e9:.1f} GHz add to {added:.2f}%, not 100%")
-    return Budget(frequency, shares, sum(sums.values()), 10 * math.log10(sum(sums.values()) / source))
+    grouped = sum(sums.values())
+    return Budget(frequency, shares, grouped, 10 * math.log10(grouped / source))
 
 
 def largest(values, leave_out=()):
@@ -712,8 +712,8 @@ def report(budgets, devices):
     return lines
 
 
-def figures(code, budgets):
-    values = {"picked_code": code}
+def figures(budgets):
+    values = {}
     for key, budget in budgets.items():
         for group in GROUPS:
             values[f"share_{group}_{key}_pct"] = budget.shares[group]
@@ -744,25 +744,10 @@ def run(corner, code):
     return budgets, devices
 
 
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m goslna.noise_budget", file=sys.stderr)
-        return 2
-    try:
-        corner = spice.Corner()
-        result = trim.search(corner, trim.TARGET_DB)
-        print(result.message())
-        budgets, devices = run(corner, result.code)
-        write_table(budgets, corner.folder / TABLE_FILE)
-    except (spice.SpiceError, tone.WaveformError, trim.TrimError, ValueError, OSError) as error:
-        print(f"noise_budget: {error}", file=sys.stderr)
-        return 1
+def noise_budget(corner, result):
+    """The command bench's body after the trim search: the table, the report and the figures."""
+    budgets, devices = run(corner, result.code)
+    write_table(budgets, corner.folder / TABLE_FILE)
     print(f"Output noise by device group at {corner.name}, code {result.code}")
     print("\n".join(report(budgets, devices)))
-    for name, value in figures(result.code, budgets).items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    return figures(budgets)
