@@ -20,7 +20,7 @@ export PDK      := ihp-sg13g2
 # the command benches run python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff venv model lna bench layout ladder trim-range mc crossings records record-plots plots layout-plot datasheet search-plot noise-budget clean
+.PHONY: check test signoff venv model lna bench layout ladder trim-range mc crossings conditions records record-plots plots layout-plot datasheet search-plot noise-budget clean
 
 # ----------------------------------------------------------------------------
 # Continuous integration
@@ -154,20 +154,39 @@ mc: venv layout model
 
 # Crossings of the specification's ranges that the corners leave out, from
 # benches/crossings/corners.toml. Every run goes to its end, and one that
-# fails or misses a row fails the target afterwards.
-CROSSINGS    := ff_hot,ss_bcs,ff_wcs
-CROSS_RUNS   := "lna gain match settle function" "lna trim --samples 8" "lna_stage1 stage1_ratio" \
+# fails or misses a row fails the target afterwards. signoff sim judges
+# every row at the corners that it is given, so a miss of a row that holds
+# at tt alone (TT_ROWS) is printed and fails nothing here.
+CROSSINGS    := ff_hot,ss_bcs,ff_wcs,ss_mixed,ff_mixed
+CROSS_RUNS   := "lna gain match settle function" "lna trim --samples $(MC_SAMPLES)" "lna_stage1 stage1_ratio" \
                 "lna_stage2 stage2_ratio" "lna_switch switch_rise" "lna_trim_dac dac_code5"
+TT_ROWS      := ^row \(function_typical\|power\|flatness_typical\),
 
 crossings: venv layout model
 	rm -rf build/crossings
+	mkdir -p build/crossings
 	index=0; for run in $(CROSS_RUNS); do \
 	  set -- $$run; config=$$1; shift; index=$$((index + 1)); \
 	  echo "== $$config $$* at $(CROSSINGS)"; \
+	  log=build/crossings/$$index.log; \
 	  signoff sim benches/crossings/$$config.toml $$* --corner $(CROSSINGS) -j $(JOBS) \
-	    --out build/crossings/$$index || echo "== failed: $$config $$*"; \
+	    --out build/crossings/$$index >$$log 2>&1; status=$$?; cat $$log; \
+	  if [ $$status -ne 0 ] && ! { grep -q "$(TT_ROWS).* missed" $$log && \
+	       ! grep "missed" $$log | grep -qv "$(TT_ROWS)"; }; then \
+	    echo "== failed: $$config $$*"; \
+	  fi; \
 	done 2>&1 | tee build/crossings.log; \
-	! grep -q "^== failed\|missed on\|missed:\|not measured" build/crossings.log
+	! grep -v "$(TT_ROWS)" build/crossings.log | grep -q "^== failed\|missed on\|missed:\|not measured"
+
+# gain at code 6 and at every code over the corners, the supply ends and the
+# crossings, without a trim search, into doc/datasheet.rst
+CONDITIONS := tt,tt_1v08,tt_1v32,ss_hot,ss_cold,ff_cold,ff_hot,ss_bcs,ff_wcs,ss_mixed,ff_mixed
+conditions: venv layout model
+	rm -rf build/conditions
+	signoff sim benches/conditions/lna.toml conditions --corner $(CONDITIONS) -j $(JOBS) \
+	  --out build/conditions
+	$(PYTHON) -m goslna.conditions build/conditions build/conditions.rst "make conditions, $$(date +%F)"
+	$(PYTHON) -m goslna.splice doc/datasheet.rst conditions=build/conditions.rst
 
 # Records on the behavioural model at every corner, with the transistors
 # beside it at tt: gain against frequency at all codes, compression, IIP3,
