@@ -21,6 +21,8 @@ Crossing   Process  Supply  Temp.   rppd, cap_cmim    Case
 ff_hot     ff       1.08 V  85 C    bcs               Fast and hot at low supply
 ss_bcs     ss       1.08 V  85 C    bcs               Slow transistors, fast passives
 ff_wcs     ff       1.32 V  -20 C   wcs               Fast transistors, slow passives
+ss_mixed   ss       1.08 V  85 C    bcs, wcs          Slow transistors, lowest rppd
+ff_mixed   ff       1.32 V  -20 C   wcs, bcs          Fast transistors, highest rppd
 =========  =======  ======  ======  ================  ===================================
 
 They are corners of benches/crossings/corners.toml, which each configuration
@@ -30,8 +32,8 @@ in benches/crossings adds to one configuration of signoff/. The run is::
 
 It simulates the shortest bench of each block on the extracted core: gain,
 match and settling of the whole LNA for the ladder, the tanks and the
-switch's effect on turn-on, the trim bench with 8 fixed-seed mismatch
-samples for the trim, the function bench with the trim search logic in
+switch's effect on turn-on, the trim bench with 40 fixed-seed mismatch
+samples for the trim (8 before section 1.5), the function bench with the trim search logic in
 closed loop, and each drawn cell's own row.
 
 1.2 Results
@@ -131,7 +133,55 @@ against the macro yet. The cells' own rows held at the crossings as
 before (copy ratios 0.990 to 1.050, cas rise at most 83.3 ps, DAC error at
 most 2.64%).
 
-1.5 Failures met here
+1.5 With the trim reach at every passive corner
+===============================================
+
+The kit's rppd and cap_cmim corners vary independently of each other and
+of the MOS corner, so two crossings mix them: ss_mixed (ss, 1.08 V, 85 C,
+rppd at bcs, cap_cmim at wcs) and ff_mixed (ff, 1.32 V, -20 C, rppd at wcs,
+cap_cmim at bcs). make crossings was run on 2026-12-23 (commit 78f83f5)
+with the triode-degenerated replicas, stage 2 at half density, the DAC base
+of 15 units and the retuned tanks (Design failures, section 6.5), with 40
+fixed-seed samples on the trim bench at every crossing. Every row held at
+every crossing. The table below gives its figures.
+
+=============================  ========  ========  ========  ========  ========  ============
+Figure                         ff_hot    ss_bcs    ff_wcs    ss_mixed  ff_mixed  Limit
+=============================  ========  ========  ========  ========  ========  ============
+Picked code                    9         8         7         8         6         2 to 13
+Picked code, 40 samples        8 to 11   7 to 9    5 to 8    7 to 10   4 to 8    2 to 13
+Trim offset, 40 samples (dB)   -0.24 to  -0.22 to  -0.27 to  -0.20 to  -0.26 to  -1 to +1
+                               +0.23     +0.23     +0.26     +0.20     +0.26
+Untrimmed σ, 40 samples (dB)   0.41      0.37      0.52      0.37      0.52      none
+Largest trim step (dB)         0.88      0.89      0.80      0.89      0.80      at most 1
+Trim range, codes 0-15 (dB)    8.42      7.46      8.08      7.48      8.03      none
+gain.gain_min_db (dB)          27.43     27.32     27.54     27.35     27.37     at least 24
+gain.flatness_db (dB)          1.02      1.26      1.46      1.07      1.19      at most 1.5
+match.s11_max_db (dB)          -18.77    -20.63    -13.72    -13.75    -18.96    at most -6
+settle.settle_ns (ns)          0.73      0.86      1.30      0.83      1.49      at most 5
+Code that the logic picks      10        9         7         9         7         2 to 13
+Python reference, same rule    10        9         7         9         7         none
+function.gain_db (dB)          28.58     28.63     28.74     28.44     28.92     at least 24
+=============================  ========  ========  ========  ========  ========  ============
+
+Over the five crossings and 200 samples the Python search picks codes 4 to
+11, and with the four corners of make mc (Trim under mismatch, section 1.6)
+codes 3 to 12, so two codes of reach remain at both ends everywhere. The
+logic picks the Python reference at every crossing and sets neither pinned
+flag, where it pinned high at ss_bcs on the macro as it landed (section
+1.4). The flatness at ff_wcs, 1.46 dB, is the closest to its row's 1.5 dB.
+The cells' own rows held at every crossing: the stages' currents equal
+their schematic's (1.000), the copy ratio at code 5 spans 1.27 to 1.46
+(stage 1) and 1.46 to 1.70 (stage 2), the cas rise is at most 84.6 ps and
+the DAC's error at code 5 at most 2.44% over 8 samples.
+
+The target itself ended with an error in that run, because signoff sim
+judges every row at the corners that it is given, and the row
+flatness_typical, which holds at tt alone, read 1.46 dB at ff_wcs. The
+target now prints the misses of the rows that hold at tt alone
+(function_typical, power and flatness_typical) and fails on any other.
+
+1.6 Failures met here
 =====================
 
 The first run of make crossings on the extracted core missed the settling

@@ -274,3 +274,122 @@ The findings of the review of the trim search logic are listed below.
      - The benches' dac_bridges switch between 0 V and vdd in 100 ps, and
        rst_n is low from t = 0, so the operating point has code 6.
      - Rows function at ff_cold and search_agreement.
+
+=====================================
+3 Review of the margin on the macro
+=====================================
+
+Section 11 of the architecture (Margin on the macro: passives, balance, power
+and search time) was reviewed before its work began by one reviewer who had
+the specification, the plan, the landed macro and a complete clean-clone CI
+run. About 50 .op and .ac runs and two settle transients were made on the
+extracted macro, one thread each, and the budgets were worked by hand, while
+section 11.2 was not checked with numbers. Two findings were fatal and two
+serious, and the plan was rewritten for all four.
+
+3.1 Findings
+============
+
+The findings of the review of section 11 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-11
+     - At a fixed code the stages' gain barely follows the MOS process (ss
+       against ff at the same supply and temperature, 0.18 dB), because the
+       DAC sets their current. A 1.1/0.13 um PMOS with its gate at vss is
+       1.46 times as resistive at ss as at ff, and 2.09 times from ff_cold
+       to ss_hot. With both tanks damped by such loads at the same tt gain
+       (Rb2 raised to about 2 kohm, R2 removed), the nine-condition spread
+       at code 6 grows from 4.10 dB to 7.49 dB with the gates at vss, wider
+       than the 6.6 to 7.7 dB trim range, and to 5.19 dB with the gates
+       from a 2.5 uA PMOS diode.
+     - serious
+     - The plan names no PMOS tank loads. A change to the spread is taken
+       only if the spread over the nine conditions at a fixed code comes out
+       narrower than 4.10 dB, or if the trim range grows by more than the
+       spread (the architecture, section 11.1).
+     - The eleven-condition table at a fixed trim code (make conditions, in
+       the datasheet). Rows trim_margin at tt, ss_hot, ss_cold and ff_cold
+       (8 samples) and trim_margin_ff_hot, trim_margin_ss_bcs,
+       trim_margin_ff_wcs, trim_margin_ss_mixed and trim_margin_ff_mixed at
+       the crossings, every picked code 2 to 13. make mc and make
+       crossings with 40 samples.
+   * - SR-12
+     - At tt the stages take 4.4124 mA on (232 uA a code), and the off
+       current is 25.45 uA plus two replicas of r uA each, so one code above
+       the picked one the average is P(7) = 201.0 + 2.53·r uW. A 220 uW
+       goal needs r of 7.5 uA or less, a replica 6.3 times smaller. Its copy
+       σ rises from 5.2 to 6.3% to 13 to 16%, and the untrimmed σ to about
+       1.0 to 1.3 dB, which is 4 to 5.5 dB over 40 samples from mismatch
+       alone.
+     - fatal
+     - The power step targets at most 260 uW at the picked code, with the
+       replicas halved (249.7 uW at code 6, 261 uW at code 7). The 220 uW
+       goal is kept and needs a cut of the on current, named with its cost
+       in gain and noise (the architecture, section 11.3).
+     - Row power (power bench at tt) and make mc with 40 samples, in the
+       later power work. Neither has been run for this finding yet. A cut
+       of the on current will be judged on row noise and make noise-budget,
+       and smaller replicas on rows settling and settling_cm_open.
+   * - SR-13
+     - The lna benches used 14,220 s of single-thread time in 1,851 s on
+       8 cores (96% packed), 4,181 s of it in the four function benches.
+       The one-window search saves about 794 s, which leaves at least
+       1,678 s on 8 cores for the benches and 2,184 s with the faults, cells
+       and build, before any new row, against the 30 minutes of CI.
+     - serious
+     - CI is budgeted in single-thread seconds, at most about 10,300 s for
+       the lna benches. code_step (1,669 s), settle_open (1,191 s) and the
+       32 trim sample runs (2,470 s) are shortened without easing their rows
+       (the architecture, section 11.3).
+     - The wall time of a clean-clone .ci/run, recorded in the README,
+       which measures the budget only. Shortening code_step, settle_open and
+       the trim sample runs is later work.
+   * - SR-14
+     - With 7 of the 26 cascode fingers left on the tank for a low-gain
+       mode, the cascode source x1p falls from 0.496 V to 0.338 V at tt and
+       to 0.190 V at ss_hot, code 7, where the lowest band gain is 23.56 dB,
+       under the 24 dB row. At the ss crossing with bcs passives and code 15
+       it is 21.76 dB, and the low-gain step is only 7.1 to 9.0 dB. Steering
+       fingers added beside the full cascode instead cost 1.5 dB of
+       high-gain gain from the x1 capacitance and give a step of only 10.0
+       to 10.4 dB.
+     - fatal
+     - The high-gain cascode stays at full width. The attenuation is taken
+       after stage 1 (a switched shunt across tank 1 or the stage 2 gates,
+       for example), with its off-state capacitance counted in the high-gain
+       tuning, and every high-gain row is rerun at ss_hot, code 15, and at
+       the ss crossing (the architecture, section 11.4).
+     - No run yet. Section 11.4 of the architecture gets its own review
+       before the low-gain mode is built, and the rows of that work in both
+       modes will cover it.
+   * - SR-15
+     - A sweep of 13 pairs of LD1 and LD2 at tt reaches a flatness of
+       1.21 dB at best (4.05 nH and 4.25 nH), and 1.26 dB with 3.9 nH and
+       4.55 nH.
+     - minor
+     - The retune targets 1.2 dB at tt and 1.5 dB at every corner. A lower
+       figure needs the stagger or the loaded Q of the tanks as well (the
+       architecture, section 11.1).
+     - Rows flatness (gain.flatness_db, the gain's spread over 7.2 to
+       8.5 GHz, at most 1.5 dB at every corner) and flatness_typical (at
+       most 1.2 dB at tt).
+   * - SR-16
+     - Counted with Cc and the Mn5 gate, Rb2 looks like 628 ohm at d1 and
+       gives 77% of tank 1's damping, not 85%. With Rb2 at 2 kohm in rppd,
+       the passive crossings still move the gain by +0.70 dB at ff_cold.
+     - minor
+     - The plan's table of tank damping uses 77%, and any damping change is
+       judged on the table of conditions at a fixed code with the passives
+       mixed.
+     - The eleven-condition table at a fixed trim code (make conditions),
+       whose ss_mixed and ff_mixed crossings mix the rppd and cap_cmim
+       corners.

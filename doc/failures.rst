@@ -455,3 +455,138 @@ schematic leaves with estimated wire loads to reach the target, so its
 7.9 GHz gain at a given code is lower. Every row still holds there, and the Python search picks 12
 to 13 with 8 samples. The fix, a higher nominal gain or a smaller DAC base,
 is not made yet.
+
+====================================
+6 Design failures of the trim reach
+====================================
+
+The trim must reach the 28.5 dB target with two codes to spare at both ends
+at every condition that the kit allows, the mixed passive crossings
+included. On the macro as it landed, the 7.9 GHz gain at code 6 spanned
+4.14 dB over the eleven conditions of ``make conditions`` (26.00 dB at
+ss_mixed to 30.14 dB at ss_cold), the lowest gain at code 13 was 28.46 dB
+(ss_mixed) and the highest at code 2 was 27.89 dB (ss_cold). The reach is
+the difference of those two, +0.57 dB, against about 2.3 dB that the
+untrimmed σ of 0.5 to 0.6 dB takes over 40 samples at both ends. Each
+attempt below was judged first by the conditions bench at a fixed code and
+by the 16-code sweep, in signoff sim runs of benches/conditions/lna.toml on
+copies of the tree on 2026-12-22. The first four ran on the schematic
+(whose own reach was +0.59 dB and spread 3.92 dB over nine conditions),
+with the DAC current scaled through the reference where the table says so.
+
+6.1 Overdrive programmed by an rppd
+===================================
+
+An rppd in series with each replica's source adds I·R to the stages' gate
+voltage, so the stage current grows faster than the DAC current and the
+steps in dB even out. The rppd's drop follows its own corner, the tanks'
+damping follows the same corner, and at ss and 1.08 V the extra current
+ran the pairs out of drain voltage, where the top codes stopped adding
+gain. The spread grew and the reach fell. Not taken.
+
+===========================  =======  ======  ======  ==========  =========
+rppd (DAC current)           Spread   Reach   Range   Largest     NF at
+                             (dB)     (dB)    (dB)    step (dB)   code 6
+===========================  =======  ======  ======  ==========  =========
+none (1.00)                  3.92     +0.59   6.39    0.81        6.76
+1u x 2u, 0.6 kohm (0.80)     4.52     +0.63   7.01    0.91        6.81
+1u x 4u, 1.1 kohm (0.80)     5.17     -0.21   5.90    0.94        6.56
+1u x 7.7u, 2.1 kohm (0.70)   5.89     -1.10   4.51    1.01        6.44
+===========================  =======  ======  ======  ==========  =========
+
+6.2 Wider cascodes
+==================
+
+At ss_hot and code 15 the cascodes of both stages left the pairs 0.31 V of
+drain voltage (operating point of the schematic), about their overdrive,
+so the top codes added 0.2 dB each. Cascodes 1.5 times as wide (one
+2.25 um finger a replica finger) raised the reach to +0.80 dB at the same
+DAC current and +1.20 dB at 0.85 of it, with the spread at 4.17 and
+4.27 dB, and NF 7.05 dB at the lower current. Both drawn stages would
+have changed for 0.2 to 0.6 dB, so it was not taken.
+
+6.3 Lower current density everywhere
+====================================
+
+With the DAC at 0.75 of its current and Rb2 and R2 1.5 times as large to
+keep the gain, the pairs ran deeper in moderate inversion, the range grew
+from 6.39 to 7.65 dB and the reach to +1.60 dB with the spread unchanged.
+Stage 1's lower gm raised the noise figure at code 6 from 6.76 to 7.19 dB
+on the schematic, against the aim of no higher noise, so it was not taken.
+Stage 2 alone at half its density (a second replica finger) gave +1.39 to
++1.88 dB of reach on the schematic with 0.05 to 0.23 dB more noise.
+
+6.4 Stage 2 at half density on the macro
+========================================
+
+Stage 2 with a two-finger replica, R2 at 1.5 kohm and Rb2 at 0.43 kohm
+gave +1.44 dB of reach on the extracted macro with the coils of the
+landing, but the spread grew to 4.40 dB, the largest step to 0.93 dB, and
+a sweep of LD1 and LD2 found no flatness better than 1.45 dB at tt and
+1.91 dB over the corners, because the higher loads raise both tanks' Q.
+Not taken alone.
+
+6.5 Triode degeneration of the replicas
+=======================================
+
+An NMOS in triode (gate at vdd) in each replica's source
+programs the overdrive like the rppd of section 6.1, but its resistance
+follows the MOS process and heat, not the rppd corner: it rises at ss and
+at 85 C, where the pairs' gm at a fixed current is lowest. On the
+schematic, with the DAC at 0.8 of its current so that the on current
+stayed at 4.48 mA, it cut the spread from 3.92 to 3.20 dB and raised the
+reach to +1.64 dB, with NF at code 6 down from 6.76 to 6.63 dB, but the
+largest step rose to 0.91 dB and the range at ss and 1.08 V was still cut
+by the pairs' drain voltage (3 by 0.5 um device). It was taken together
+with the following.
+
+* Stage 2 at half the current density of stage 1 (two replica fingers),
+  which gives its pair drain voltage at the top codes.
+* The DAC's base N0 from 13 to 15, with the reference diode at N0 + 5
+  fingers (I_unit 2.0 uA), and the degeneration at 3 by 0.68 um, so that
+  the on current holds the gain with 10% less current in the replicas,
+  and the largest step stays near 0.9 dB.
+* R2 from 0.59 to 1.1 kohm, for stage 2's gain at its lower current.
+* LD1 from 4.3 to 4.7 nH and LD2 from 4.6 to 4.0 nH, found by sweeps of
+  both on the extracted macro, which tune tank 1 below the band centre
+  and tank 2 above it.
+
+A first cut with the DAC at 2.22 uA a unit, a 3 by 0.5 um degeneration and
+LD2 at 3.9 nH passed every row but trim_margin in a signoff run of
+signoff/lna.toml on 2026-12-23: one ss_cold sample of 8 picked code 1. Its
+reach was +2.35 dB, but the half code below code 2 lay only 1.40 dB under
+the target at ss_cold, against the 1.35 dB that the sample's mismatch
+added at code 2, where a lower current makes the replicas' mismatch worth
+more gain than at code 6. The tt corner also picked code 7, for 317.2 uW.
+The final values lower the DAC current and strengthen the degeneration,
+which keeps the stage currents while the replicas draw less, and give
+1.73 dB there and 1.69 dB above code 13, and 297.8 uW at tt.
+
+The eleven conditions of the final design on the macro are given in the
+datasheet, section 7.1.
+
+6.6 Layout of the degeneration and the larger DAC
+=================================================
+
+The cells were redrawn for the changes of section 6.5 (make layout and
+signoff runs of the four cells' configurations and of lna_core on
+2026-12-23), and met the failures below.
+
+* With two replica fingers, the dummy finger beside each Mb2 source had
+  its source and drain on rs2 but its gate on vss, and LVS counted it,
+  because a dummy is dropped only with all three terminals on one net.
+  Each replica dummy's gate now joins its outer contact on rs2.
+* Stage 1's new via stacks first used a top-level loop variable named
+  level, which the macro's shared Magic session then met as a scalar
+  where it keeps an array of that name (section 5.1). The stacks now go
+  through the cell's own procedure and leave no global variable.
+* With 18 reference and 4 mirror fingers the DAC's reference row reached
+  the Metal1 vdd strap, which ran through its last dummy and substrate
+  tie. DRC passed because the shapes merged, but LVS shorted iref and vdd
+  to the substrate. The strap now steps around the row's end.
+* The 1 um wide R2 put its vdd head 0.2 um from the Metal3 feed of P2
+  (M3.b), because it was placed from the old body width. Both R2 are now
+  centred 10 um from the axis, which also removes a 0.4 um offset from
+  the mirror.
+* The new devices' first contacts left Metal1 notches of 0.16 um (M1.b)
+  and a Metal2 landing of 0.135 um² against 0.144 um² (M2.d).

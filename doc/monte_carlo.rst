@@ -88,3 +88,30 @@ ratio σ (5.2 to 6.3% on the schematic, Trim range run, section 1.3) by √2
 and add 45 uA of off current, 52 uW of average power at 3% duty. The
 untrimmed σ of 0.40 to 0.52 dB above is well inside the trim range, so one
 finger was kept.
+
+1.6 With the triode-degenerated replicas
+========================================
+
+make mc was run again on 2026-12-23 (commit 78f83f5), after the replicas
+gained their triode degeneration, stage 2 its second replica finger and
+the DAC its base of 15 units of 2.0 uA (Design failures, section 6.5).
+Every sample met every row, the project's row trim_margin now at codes 2 to
+13, and the target ended without a miss. The table below gives the spread
+over the samples at each corner.
+
+=========  ============  ==================  ================  =================  ==============
+Corner     Picked code   Offset (dB)         Untrimmed σ (dB)  Largest step (dB)  Range (dB)
+=========  ============  ==================  ================  =================  ==============
+tt         5 to 9        -0.27 to +0.27      0.48              0.86 to 0.91       8.28 to 8.94
+ss_hot     4 to 6        -0.28 to +0.26      0.37              0.85 to 0.92       6.97 to 7.84
+ss_cold    3 to 6        -0.31 to +0.32      0.47              0.81 to 0.88       7.16 to 8.01
+ff_cold    8 to 12       -0.19 to +0.23      0.52              0.78 to 0.83       7.78 to 8.36
+=========  ============  ==================  ================  =================  ==============
+
+The gain at code 6 before trim spans 25.68 to 30.51 dB over the 160
+samples. The untrimmed σ fell from 0.49 to 0.63 dB to 0.37 to 0.52 dB,
+because stage 2's replica has two fingers. The lowest pick is code 3 and
+the highest 12, so every corner keeps three codes of reach at both ends.
+The largest step is 0.92 dB, in one of the four swept samples at ss_hot,
+0.08 dB inside the row trim_step, where the 16-code sweep of the same
+corner without mismatch gives 0.88 dB.
