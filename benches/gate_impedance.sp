@@ -7,7 +7,7 @@ UWB LNA input pair impedance, the termination of the ladder
 * signal path. A differential current into g1p/g1n gives the impedance per
 * side that the ladder must terminate in.
 
-.param ibias = 45u
+.param ibias = 42u
 .param ls    = 0.7n
 
 * supply, control and bias

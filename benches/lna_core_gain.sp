@@ -40,10 +40,10 @@ XL1N     n1n        vssi       ind_q15  l=1.887n
 XL2      g1p        g1n        ind_q15  l=5.433n
 XLSP     s1p        vssi       ind_q15  l=0.7n
 XLSN     s1n        vssi       ind_q15  l=0.7n
-XLD1P    vddi       d1p        ind_q10  l=4.3n
-XLD1N    vddi       d1n        ind_q10  l=4.3n
-XLD2P    vddi       outp       ind_q10  l=4.6n
-XLD2N    vddi       outn       ind_q10  l=4.6n
+XLD1P    vddi       d1p        ind_q10  l=4.7n
+XLD1N    vddi       d1n        ind_q10  l=4.7n
+XLD2P    vddi       outp       ind_q10  l=4.0n
+XLD2N    vddi       outn       ind_q10  l=4.0n
 Cdetp    outp       vssi       50f
 Cdetn    outn       vssi       50f
 

@@ -24,15 +24,15 @@ Rctrl    vctrl_s    vctrl      100
 * Bias feeds
 * ----------------------------------------------------------------------------
 
-* The trim DAC's output at code 5 is 18 self-cascode units of 2.5 uA on
+* The trim DAC's output at code 5 is 20 self-cascode units of 2.0 uA on
 * each side. The same devices, merged, drive vb1 and vb2.
-Iref     pbias      vssi       45u
-XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
-XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
-XT_OUT1  out1_mid   pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
-XC_OUT1  vb1        pbias      out1_mid   vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
-XT_OUT2  out2_mid   pbias      vddi       vddi  sg13_lv_pmos  w=72u  l=2u   ng=18
-XC_OUT2  vb2        pbias      out2_mid   vddi  sg13_lv_pmos  w=288u l=0.5u ng=18
+Iref     pbias      vssi       40u
+XT_DIODE diode_mid  pbias      vddi       vddi  sg13_lv_pmos  w=80u  l=2u   ng=20
+XC_DIODE pbias      pbias      diode_mid  vddi  sg13_lv_pmos  w=320u l=0.5u ng=20
+XT_OUT1  out1_mid   pbias      vddi       vddi  sg13_lv_pmos  w=80u  l=2u   ng=20
+XC_OUT1  vb1        pbias      out1_mid   vddi  sg13_lv_pmos  w=320u l=0.5u ng=20
+XT_OUT2  out2_mid   pbias      vddi       vddi  sg13_lv_pmos  w=80u  l=2u   ng=20
+XC_OUT2  vb2        pbias      out2_mid   vddi  sg13_lv_pmos  w=320u l=0.5u ng=20
 
 * gate feeds and bypass as in the ladder and the stage 1 tank
 XRB1P    vb1        g1p        vssi  rppd      w=1u   l=23u
@@ -53,21 +53,23 @@ XMN2     x1n        g1n        s1n        vssi  sg13_lv_nmos  w=39u  l=0.13u  ng
 XMN3     d1p        cas        x1p        vssi  sg13_lv_nmos  w=39u  l=0.13u  ng=26
 XMN4     d1n        cas        x1n        vssi  sg13_lv_nmos  w=39u  l=0.13u  ng=26
 XMBC1    vb1        vddi       rd1        vssi  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
-XMB1     rd1        vb1        vssi       vssi  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+XMB1     rd1        vb1        rs1        vssi  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+XMD1     rs1        vddi       vssi       vssi  sg13_lv_nmos  w=3u   l=0.68u  ng=1
 
 XMN5     x2p        g2p        vssi       vssi  sg13_lv_nmos  w=30u  l=0.13u  ng=20
 XMN6     x2n        g2n        vssi       vssi  sg13_lv_nmos  w=30u  l=0.13u  ng=20
 XMN7     outp       cas        x2p        vssi  sg13_lv_nmos  w=30u  l=0.13u  ng=20
 XMN8     outn       cas        x2n        vssi  sg13_lv_nmos  w=30u  l=0.13u  ng=20
-XMBC2    vb2        vddi       rd2        vssi  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
-XMB2     rd2        vb2        vssi       vssi  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+XMBC2    vb2        vddi       rd2        vssi  sg13_lv_nmos  w=3u   l=0.13u  ng=2
+XMB2     rd2        vb2        rs2        vssi  sg13_lv_nmos  w=3u   l=0.13u  ng=2
+XMD2     rs2        vddi       vssi       vssi  sg13_lv_nmos  w=3u   l=0.68u  ng=1
 
 XLSP     s1p        vssi       ind_q15  l=0.7n
 XLSN     s1n        vssi       ind_q15  l=0.7n
-XLD1P    vddi       d1p        ind_q10  l=4.3n
-XLD1N    vddi       d1n        ind_q10  l=4.3n
-XLD2P    vddi       outp       ind_q10  l=4.6n
-XLD2N    vddi       outn       ind_q10  l=4.6n
+XLD1P    vddi       d1p        ind_q10  l=4.7n
+XLD1N    vddi       d1n        ind_q10  l=4.7n
+XLD2P    vddi       outp       ind_q10  l=4.0n
+XLD2N    vddi       outn       ind_q10  l=4.0n
 Cdetp    outp       vssi       50f
 Cdetn    outn       vssi       50f
 

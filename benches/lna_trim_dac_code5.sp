@@ -31,13 +31,16 @@ xdac     iref trim3 trim2 trim1 trim0 ib1 ib2 vddi vssi  lna_trim_dac
 
 * sizes of Mbc1/Mb1 and Mbc2/Mb2 in the two gain stages
 xmbc1    ib1        vddi       rd1        vssi  sg13_lv_nmos  w=1.5u l=0.13u ng=1
-xmb1     rd1        ib1        vssi       vssi  sg13_lv_nmos  w=1.5u l=0.13u ng=1
-xmbc2    ib2        vddi       rd2        vssi  sg13_lv_nmos  w=1.5u l=0.13u ng=1
-xmb2     rd2        ib2        vssi       vssi  sg13_lv_nmos  w=1.5u l=0.13u ng=1
+xmb1     rd1        ib1        rs1        vssi  sg13_lv_nmos  w=1.5u l=0.13u ng=1
+xmd1     rs1        vddi       vssi       vssi  sg13_lv_nmos  w=3u   l=0.68u ng=1
+xmbc2    ib2        vddi       rd2        vssi  sg13_lv_nmos  w=3u   l=0.13u ng=2
+xmb2     rd2        ib2        rs2        vssi  sg13_lv_nmos  w=3u   l=0.13u ng=2
+xmd2     rs2        vddi       vssi       vssi  sg13_lv_nmos  w=3u   l=0.68u ng=1
 
 .control
 op
-let itarget = 45e-6
+* 20 units of 2.0 uA at code 5
+let itarget = 40e-6
 let current1 = @n.xmbc1.nsg13_lv_nmos[ids]
 let current2 = @n.xmbc2.nsg13_lv_nmos[ids]
 let error1 = 100 * abs(current1 / itarget - 1)

@@ -20,6 +20,12 @@ XMn4   d1n  cas  x1n  vss  sg13_lv_nmos  w=39u  l=0.13u  ng=26
 * at every corner except ff, where the cascode enters triode and the copy
 * ratio rises by about 3%.
 XMbc1  vb1  vdd  rd1  vss  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
-XMb1   rd1  vb1  vss  vss  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+XMb1   rd1  vb1  rs1  vss  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+
+* Triode source degeneration of the replica, gate at vdd. Its drop adds
+* overdrive that grows with the trim current, so the steps at the top codes
+* stay near 0.35 dB, and its resistance rises with heat where the pair's gm
+* falls.
+XMd1   rs1  vdd  vss  vss  sg13_lv_nmos  w=3u   l=0.68u  ng=1
 
 .ends lna_stage1

@@ -16,8 +16,14 @@ XMn7   outp  cas  x2p  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=20
 XMn8   outn  cas  x2n  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=20
 
 * ------------------------------------------------------------------ replica
-* one finger of each at 1/20 of a side's current, as in stage 1
-XMbc2  vb2   vdd  rd2  vss  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
-XMb2   rd2   vb2  vss  vss  sg13_lv_nmos  w=1.5u l=0.13u  ng=1
+* Two fingers of each at 1/10 of a side's current, so the pair runs at half
+* the current density of stage 1. At the full density the top trim codes
+* added only 0.2 dB each at ss and 1.08 V, where the cascodes leave the pair
+* little drain voltage.
+XMbc2  vb2   vdd  rd2  vss  sg13_lv_nmos  w=3u   l=0.13u  ng=2
+XMb2   rd2   vb2  rs2  vss  sg13_lv_nmos  w=3u   l=0.13u  ng=2
+
+* triode source degeneration as in stage 1
+XMd2   rs2   vdd  vss  vss  sg13_lv_nmos  w=3u   l=0.68u  ng=1
 
 .ends lna_stage2

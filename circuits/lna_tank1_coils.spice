@@ -6,10 +6,10 @@
 
 .subckt lna_tank1_coils d1p d1n vdd
 
-* 4.3 nH tunes the extracted drain node of Mn3, with Cc and the Mn5 gate,
-* a little above the band centre, against the fall of the input pair's
-* drive with frequency
-XLD1p  vdd   d1p   ind_q10   l=4.3n
-XLD1n  vdd   d1n   ind_q10   l=4.3n
+* 4.7 nH tunes the extracted drain node of Mn3, with Cc and the Mn5 gate,
+* below the band centre, and tank 2 sits above it, so that the two tanks
+* flatten the band together on the macro
+XLD1p  vdd   d1p   ind_q10   l=4.7n
+XLD1n  vdd   d1n   ind_q10   l=4.7n
 
 .ends lna_tank1_coils

@@ -6,9 +6,9 @@
 
 .subckt lna_tank2_coils outp outn vdd
 
-* 4.6 nH tunes the extracted drain of Mn7 and the 50 fF detector to about
-* 7.9 GHz
-XLD2p  vdd   outp  ind_q10   l=4.6n
-XLD2n  vdd   outn  ind_q10   l=4.6n
+* 4.0 nH tunes the extracted drain of Mn7 and the 50 fF detector above the
+* band centre, against tank 1 below it
+XLD2p  vdd   outp  ind_q10   l=4.0n
+XLD2n  vdd   outn  ind_q10   l=4.0n
 
 .ends lna_tank2_coils

@@ -13,11 +13,11 @@
 * 1% from 0.45 V to vdd - 0.25 V at 1.08 V. A single device of eight times
 * the area still moves by 1.4% over that range.
 
-* reference diode, 16 fingers
-XN_REF_LOW       ref_mid       iref     vss           vss  sg13_lv_nmos  w=16u  l=8u   ng=16   $ 1u/8u fingers, 0.5% ratio sigma against the mirror
-XN_REF_HIGH      iref          iref     ref_mid       vss  sg13_lv_nmos  w=128u l=1u   ng=16   $ 8u/1u fingers, holds ref_mid at 0.23 V
+* reference diode, 20 fingers
+XN_REF_LOW       ref_mid       iref     vss           vss  sg13_lv_nmos  w=20u  l=8u   ng=20   $ 1u/8u fingers, 0.5% ratio sigma against the mirror
+XN_REF_HIGH      iref          iref     ref_mid       vss  sg13_lv_nmos  w=160u l=1u   ng=20   $ 8u/1u fingers, holds ref_mid near 0.23 V
 
-* 4 of 16 fingers into the PMOS diode, 5.0 uA
+* 4 of 20 fingers into the PMOS diode, 4.0 uA
 XN_MIRROR_LOW    mirror_mid    iref     vss           vss  sg13_lv_nmos  w=4u   l=8u   ng=4
 XN_MIRROR_HIGH   pbias         iref     mirror_mid    vss  sg13_lv_nmos  w=32u  l=1u   ng=4
 
@@ -29,7 +29,7 @@ XN_DUMMY2        vss           vss      vss           vss  sg13_lv_nmos  w=1u   
 * PMOS diode
 * ----------------------------------------------------------------------------
 
-* two units at unit density, so I_unit = 2.5 uA and 45 uA at code 5
+* two units at unit density, so I_unit = 2.0 uA and 40 uA at code 5
 XT_DIODE1        diode_mid1    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1   $ 8 um2 at the rail, 0.65% sigma per unit
 XC_DIODE1        pbias         pbias    diode_mid1    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1   $ wide and short, rail device at Vsd 0.13 V
 XT_DIODE2        diode_mid2    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
@@ -39,9 +39,9 @@ XC_DIODE2        pbias         pbias    diode_mid2    vdd  sg13_lv_pmos  w=16u  
 * Output units
 * ----------------------------------------------------------------------------
 
-* base units, N0 = 13 on each output
-* Change N0 by adding or removing groups of four lines here. To keep about
-* 45 uA at code 5, give the reference diode N0 + 3 fingers (w = ng x 1u and 8u).
+* base units, N0 = 15 on each output
+* Change N0 by adding or removing groups of four lines here. The reference
+* diode has N0 + 5 fingers (w = ng x 1u and 8u), so I_unit = 40 uA/(N0 + 5).
 XT_IB1_BASE01    ib1_base01    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
 XC_IB1_BASE01    ib1           pbias    ib1_base01    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1
 XT_IB2_BASE01    ib2_base01    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
@@ -94,6 +94,14 @@ XT_IB1_BASE13    ib1_base13    pbias    vdd           vdd  sg13_lv_pmos  w=4u   
 XC_IB1_BASE13    ib1           pbias    ib1_base13    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1
 XT_IB2_BASE13    ib2_base13    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
 XC_IB2_BASE13    ib2           pbias    ib2_base13    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1
+XT_IB1_BASE14    ib1_base14    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
+XC_IB1_BASE14    ib1           pbias    ib1_base14    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1
+XT_IB2_BASE14    ib2_base14    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
+XC_IB2_BASE14    ib2           pbias    ib2_base14    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1
+XT_IB1_BASE15    ib1_base15    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
+XC_IB1_BASE15    ib1           pbias    ib1_base15    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1
+XT_IB2_BASE15    ib2_base15    pbias    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1
+XC_IB2_BASE15    ib2           pbias    ib2_base15    vdd  sg13_lv_pmos  w=16u  l=0.5u ng=1
 
 * bit 3, 8 units on each output
 XT_IB1_BIT3_1    ib1_bit3_1    gate3    vdd           vdd  sg13_lv_pmos  w=4u   l=2u   ng=1

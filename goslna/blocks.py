@@ -68,6 +68,12 @@ def dac_block(corner, code):
         extra[f"dac{output}_misfit"] = misfit
         extra[f"dac{output}_code_current"] = float(currents[code])
         extra[f"dac{output}_stage_ratio"] = float(series[f"stage{output}"][code] / currents[code])
+
+        # copy ratio against DAC current, which the replica's degeneration bends
+        exponent, misfit = fit.power_exponent(currents, series[f"stage{output}"] / currents)
+        result[f"ratio{output}_q"] = exponent
+        result[f"ratio{output}_iref"] = float(currents[code])
+        extra[f"ratio{output}_misfit_db"] = misfit
         for each in CODES:
             extra[f"dac{output}_current_{each}"] = float(currents[each])
     return result, extra

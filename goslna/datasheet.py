@@ -486,6 +486,24 @@ def stretch_section(summaries, label):
     return [sentence, ""] + table(header, lines)
 
 
+def joined(parts):
+    if len(parts) < 2:
+        return "".join(parts)
+    return ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
+def crossing(values):
+    """Conditions that the row's values were taken under ("temp=85 and vdd=1.08")."""
+    settings = {}
+    for value in values:
+        for condition in value.conditions.split():
+            name, _, setting = condition.partition("=")
+            taken = settings.setdefault(name, [])
+            if setting not in taken:
+                taken.append(setting)
+    return joined([f"{name}={' or '.join(taken)}" for name, taken in settings.items()])
+
+
 def row_sentence(row, label, how):
     kind = "stretch limit" if row.stretch else "limit"
     return (f"Row {row.name} ({row.figure}, {kind} {limit_text(row, row.unit)}) is given below {how}, "
@@ -498,6 +516,13 @@ def corner_section(summary, label):
     unit = f" ({row.unit})" if row.unit else ""
     lines = [[value.where, text(value.value)] for value in summary.values]
     how = "at each corner" if len(row.corners) > 1 else f"at {row.corners[0]}"
+
+    # crossings are named as the where entries below order them, so that the
+    # sentence reads like the table rather than like the row's at table
+    conditions = crossing(summary.values)
+    if len(row.corners) == 1 and conditions:
+        how += f" with {conditions}"
+
     if row.no_corners:
         # signoff files the one run under the row's corner, which no corner bears on
         lines = [["no corner", text(value.value)] for value in summary.values]

@@ -8,7 +8,8 @@ import numpy as np
 
 from . import spice, tone, trim, twoport
 
-# Code that the typical corner picks without mismatch (trim bench, tt seedless)
+# Nominal code, which the trim search logic holds after reset. The typical
+# corner picks it or the code above (trim bench, tt seedless).
 NOMINAL_CODE = 6
 
 EDGE_NS = 1.05
@@ -38,8 +39,10 @@ def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=(),
 
 
 def gain(corner, result):
-    return deck_figures(corner, "gain", result.code,
-                        ["gain_min_db", "gain_max_db", "gain_7g9_db"])
+    figures = deck_figures(corner, "gain", result.code,
+                           ["gain_min_db", "gain_max_db", "gain_7g9_db"])
+    figures["flatness_db"] = figures["gain_max_db"] - figures["gain_min_db"]
+    return figures
 
 
 def match(corner, result):
@@ -227,7 +230,7 @@ def supply_figures(time, current, vdd):
 
 # Finger ratios of the RF devices to their replicas
 STAGE1_RATIO = 26
-STAGE2_RATIO = 20
+STAGE2_RATIO = 10
 
 
 def trim_range(corner, result):

@@ -10,7 +10,7 @@ import numpy as np
 from . import spice, tone
 
 TARGET_DB = 28.5
-BASE_UNITS = 13     # N0 of the trim DAC, I_bias = I_unit·(N0 + code)
+BASE_UNITS = 15     # N0 of the trim DAC, I_bias = I_unit·(N0 + code)
 
 # Probes placed by interpolation; the rest bisect, so that a gain far from
 # the expected shape costs at most three probes more than bisection alone

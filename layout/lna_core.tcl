@@ -94,8 +94,8 @@ foreach {half side} {p -1 n 1} {
     lna::device cap_cmim xcc$half  [expr {$left ? [core::x -1 14.4] : [core::x 1 3.2]}] 99.0 {w 10 l 10}
     lna::device rppd xrb2$half [expr {$left ? [core::x -1 12.9] : [core::x 1 10.5]}] 111.11 [concat {w 2 l 2.5} $resistor]
 
-    # output loading
-    lna::device rppd xr2$half [expr {$left ? [core::x -1 11.0] : [core::x 1 8.6]}] 131.0 [concat {w 2 l 4.32} $resistor]
+    # output loading, both resistors centred 10 um from the axis
+    lna::device rppd xr2$half [expr {$left ? [core::x -1 10.5] : [core::x 1 9.5]}] 131.0 [concat {w 1 l 4} $resistor]
     lna::device sg13_lv_pmos xp2$half [expr {$left ? [core::x -1 7.725] : [core::x 1 5.275]}] 132.4 {w 1.1 l 0.13 nf 1 guard 1}
 }
 

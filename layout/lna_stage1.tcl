@@ -261,8 +261,13 @@ foreach column $placed {
             stage1::rect metal1 $x [lindex $vss_band 0] $right [expr {$row_low + 2.17}]
         }
         replica {
-            # source down to the vss band
-            stage1::stripe $x 1 [expr {[lindex $vss_band 1] - 0.5}] [expr {$row_low + $stripe_low}]
+            # source onto Metal4, up to Md1 above the upper row
+            set left [expr {$x + 0.05 + $pitch}]
+            stage1::rect metal2 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
+            stage1::rect metal3 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
+            stage1::rect via2 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
+            stage1::rect via3 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
+            set rs1_riser $left
 
             # vb1 line from the upper jog down to the vb1 bus
             set vb1_line [stage1::gap_line $x $width $side]
@@ -357,6 +362,39 @@ foreach line $cas_lines {
     stage1::via 1 $line [expr {$high_gates - 0.1}] [expr {$line + 0.2}] [expr {$high_gates + 0.1}] 0.01 0.05
     stage1::stack 2 5 $line [expr {[lindex $cas_strap 0] + 0.06}] [expr {$line + 0.2}] [expr {[lindex $cas_strap 1] - 0.06}]
 }
+
+# ----------------------------------------------------------------------------
+# Replica degeneration
+# ----------------------------------------------------------------------------
+
+# Md1 sits between the dummies' ties above the replica, clear of the vb1
+# jog. Its left contact takes the rs1 riser, its right contact joins the
+# tie beside it, and its gate contact on top rises into the vdd strap.
+set degeneration_parameters {w 3 l 0.68 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+set md1_x [stage1::snap [expr {$rs1_riser - 0.05}]]
+set md1_y [stage1::snap [expr {[lindex [dict get $pairs d] 0 1] + 0.12}]]
+lna::device sg13_lv_nmos md1 $md1_x $md1_y $degeneration_parameters
+lassign [lna::terminal md1 D] drain_x drain_y
+lassign [lna::terminal md1 S] source_x
+lassign [lna::terminal md1 G] gate_x gate_y
+
+# rs1 riser, landing on the drain contact above the jog
+set rise [expr {$md1_y + 2.2}]
+stage1::rect metal4 [expr {$rs1_riser - 0.05}] [expr {$row_low + 0.2}] [expr {$rs1_riser + 0.25}] [expr {$rise + 0.6}]
+stage1::rect metal1 [expr {$drain_x - 0.13}] $rise [expr {$drain_x + 0.13}] [expr {$rise + 0.6}]
+stage1::rect metal2 [expr {$drain_x - 0.15}] $rise [expr {$drain_x + 0.15}] [expr {$rise + 0.6}]
+stage1::rect metal3 [expr {$drain_x - 0.15}] $rise [expr {$drain_x + 0.15}] [expr {$rise + 0.6}]
+stage1::stack 1 4 [expr {$drain_x - 0.1}] [expr {$rise + 0.1}] [expr {$drain_x + 0.1}] [expr {$rise + 0.5}]
+
+# source onto the tie of the dummy to the right
+set tie [lindex $placed 2 3]
+stage1::rect metal1 [expr {$source_x - 0.13}] [expr {$drain_y - 1.43}] $tie [expr {$drain_y + 1.43}]
+
+# gate up into the vdd strap
+set strap [lindex $vdd_strap 0]
+stage1::rect metal1 [expr {$gate_x - 0.13}] $gate_y [expr {$gate_x + 0.13}] [expr {$strap + 0.75}]
+stage1::rect metal2 [expr {$gate_x - 0.15}] [expr {$strap + 0.1}] [expr {$gate_x + 0.15}] [expr {$strap + 0.7}]
+stage1::stack 1 3 [expr {$gate_x - 0.1}] [expr {$strap + 0.2}] [expr {$gate_x + 0.1}] [expr {$strap + 0.6}]
 
 # ----------------------------------------------------------------------------
 # Ports

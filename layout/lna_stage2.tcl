@@ -4,7 +4,7 @@
 
 # Replica fingers. Mb2 and Mbc2 in the schematic and the copy ratio bench
 # follow this number.
-set replica_fingers 1
+set replica_fingers 2
 
 namespace eval stage2 {
     namespace import ::lna::snap ::lna::rect ::lna::stack ::lna::tap ::lna::probe
@@ -137,10 +137,18 @@ lna::place sg13_lv_nmos mbc2 [column [expr {$replica_first + 1}]] $cascode_y \
           conn_gates 1 viagate 0 viadrn 0]
 set mbc2_gate [lna::terminal mbc2 G]
 
+# Md2 left of Mb2, bottom of its diffusion level with the row's, and its
+# gate contact on top towards the vdd bar
+set degeneration_parameters {w 3 l 0.68 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+lassign [lindex [stage2::probe sg13_lv_nmos $degeneration_parameters {S}] 0] dx dy
+set md2_x [stage2::snap [expr {[column $replica_first] - 0.8 - $dx}]]
+lna::device sg13_lv_nmos md2 $md2_x [stage2::snap [expr {$pair_y - $pair_width / 2 - 0.18}]] \
+    $degeneration_parameters
+
 # gate buses, ring and the vb2 riser
 set g2_upper    [stage2::snap [expr {$gate_pad - 0.55}]]
 set g2_lower    [stage2::snap [expr {$g2_upper - 1.2}]]
-set vb2_x       [stage2::snap [expr {[column $replica_first] - 1.0}]]
+set vb2_x       [stage2::snap [expr {$md2_x - 0.6}]]
 set ring_left   [stage2::snap [expr {$vb2_x - 1.2}]]
 set ring_right  [stage2::snap [expr {[column $last] + 1.55}]]
 set ring_bottom [stage2::snap [expr {$g2_lower - 1.2}]]
@@ -251,23 +259,39 @@ stage2::rect metal3 [expr {[column $right_cascode] - 0.15}] [expr {$out_bus - 0.
 # Replica
 # ----------------------------------------------------------------------------
 
-# Mb2 columns, rd2 straight up into the Mbc2 source
+# Mb2 columns, rd2 straight up into the Mbc2 source. The sources and the
+# dummies' outer ends go up to an rs2 strap on Metal1 just above the row,
+# 0.2 um clear of the rd2 contacts, so that every dummy stays shorted.
+set strap_low  [stage2::snap [expr {$pair_y + $pair_width / 2 + 0.13}]]
+set strap_high [expr {$strap_low + 0.16}]
 for {set k 0} {$k <= $replica_nf} {incr k} {
     set x [column [expr {$replica_first + $k}]]
     if {$k >= 2 && $k % 2 == 0 && $k <= $replica_fingers + 1} {
         stage2::rect metal2 [expr {$x - 0.1}] $pair_y [expr {$x + 0.1}] $cascode_y
     } else {
-        stage2::riser $x $pair_y $vss_bus
+        stage2::rect metal1 [expr {$x - 0.13}] $pair_y [expr {$x + 0.13}] $strap_high
     }
 }
 
-# Mb2 gates to vb2, dummy gates to the ring
+# Md2: right contact on the strap, left contact up to the vss bus
+lassign [lna::terminal md2 S] md2_right
+lassign [lna::terminal md2 D] md2_left
+stage2::rect metal1 [expr {$md2_right - 0.13}] $strap_low \
+    [expr {[column [expr {$replica_first + $replica_nf}]] + 0.13}] $strap_high
+stage2::stack 1 3 [expr {$md2_left - 0.1}] [expr {$vss_bus - 0.2}] \
+    [expr {$md2_left + 0.1}] [expr {$vss_bus + 0.2}] 0.05 0.06
+
+# Mb2 gates to vb2. A dummy's gate joins its outer contact, because LVS
+# drops a dummy only when gate, source and drain are all on one net, and
+# its source and drain are on rs2.
 for {set finger 0} {$finger < $replica_nf} {incr finger} {
     set x [stage2::snap [expr {[column [expr {$replica_first + $finger}]] + $pitch / 2}]]
     if {$finger >= 1 && $finger <= $replica_fingers} {
         stage2::gate_down $x $gate_pad $g2_lower
     } else {
-        stage2::gate_to_ring $x $gate_pad [expr {$ring_bottom + $band}]
+        set outer [column [expr {$replica_first + $finger + ($finger > 0)}]]
+        stage2::rect metal1 [expr {$outer - 0.15}] [expr {$gate_pad - 0.08}] [expr {$outer + 0.15}] $pair_y
+        stage2::rect metal1 $outer [expr {$gate_pad - 0.08}] $x [expr {$gate_pad + 0.08}]
     }
 }
 stage2::rect metal3 [expr {$vb2_x - 0.2}] [expr {$g2_lower - 0.2}] \
@@ -291,6 +315,11 @@ set vdd_x [stage2::snap [expr {[column [expr {$replica_first + 1}]] - 0.7}]]
 stage2::rect metal1 [expr {$vdd_x - 0.25}] [expr {$gate_y - 0.35}] $gate_x [expr {$gate_y + 0.08}]
 stage2::stack 1 3 [expr {$vdd_x - 0.15}] [expr {$gate_y - 0.25}] [expr {$vdd_x + 0.15}] $gate_y
 stage2::rect metal3 [expr {$ring_left - 0.3}] [expr {$gate_y - 0.31}] [expr {$vdd_x + 0.21}] [expr {$gate_y + 0.06}]
+
+# Md2 gate up to the same bar
+lassign [lna::terminal md2 G] md2_gate_x md2_gate_y
+stage2::rect metal1 [expr {$md2_gate_x - 0.13}] $md2_gate_y [expr {$md2_gate_x + 0.13}] [expr {$gate_y + 0.08}]
+stage2::rect metal1 [expr {$md2_gate_x - 0.13}] [expr {$gate_y - 0.35}] $vdd_x [expr {$gate_y + 0.08}]
 
 # ----------------------------------------------------------------------------
 # Substrate ring

@@ -7,13 +7,13 @@
 # ----------------------------------------------------------------------------
 
 # units on each output as in the schematic, bit 3 first
-set base_units    13
+set base_units    15
 set bit_units     {8 4 2 1}
 set diode_units   2
 
-# the reference diode has N0 + 3 fingers and gives 4 of them to the mirror,
-# which keeps about 45 uA at code 5
-set reference_fingers [expr {$base_units + 3}]
+# the reference diode has N0 + 5 fingers and gives 4 of them to the
+# mirror, so I_unit is 2.0 uA and code 5 gives 40 uA
+set reference_fingers [expr {$base_units + 5}]
 set mirror_fingers    4
 set array_columns 8
 
@@ -598,9 +598,14 @@ dac::rect nwell [expr {$switch_x - 0.61}] [expr {$switch_y + $pmos_row - 0.96}] 
 # substrate tie along the bottom, under the rail devices and the switches
 dac::tap p [expr {$low_x - 1.5}] [expr {$low_y - 0.9}] [expr {$switch_right - 0.3}] [expr {$low_y - 0.6}]
 
-# supply from the array's well ties down to the switches
+# Supply from the array's well ties down to the switches. The strap steps
+# round the right end of the reference row, which grows with N0.
 set strap [expr {$switch_x - 1.5}]
-dac::rect metal1 $strap [expr {$switch_y + $pmos_row - 0.65}] [expr {$strap + 0.4}] [expr {$array_y - 0.05}]
+set strap_riser [expr {max($strap, $high_right + 0.8)}]
+set strap_step  [expr {$high_y - 1.2}]
+dac::rect metal1 $strap [expr {$switch_y + $pmos_row - 0.65}] [expr {$strap + 0.4}] [expr {$strap_step + 0.4}]
+dac::rect metal1 $strap $strap_step [expr {$strap_riser + 0.4}] [expr {$strap_step + 0.4}]
+dac::rect metal1 $strap_riser $strap_step [expr {$strap_riser + 0.4}] [expr {$array_y - 0.05}]
 dac::rect metal1 $strap [expr {$switch_y + $pmos_row - 0.65}] [expr {$switch_x}] [expr {$switch_y + $pmos_row - 0.35}]
 
 # ----------------------------------------------------------------------------

@@ -43,7 +43,11 @@ parameter real stage2_p    = 0.6      from (0:inf);
 parameter real stage1_isat = 1e-3     from (0:inf);
 parameter real stage2_isat = 1e-3     from (0:inf);
 parameter real ratio1      = 26;
-parameter real ratio2      = 20;
+parameter real ratio2      = 10;
+parameter real ratio1_q    = 0        from (-1:1);
+parameter real ratio2_q    = 0        from (-1:1);
+parameter real ratio1_iref = 45e-6    from (0:inf);
+parameter real ratio2_iref = 45e-6    from (0:inf);
 
 // tanks
 parameter real tank1_r     = 300      from (0:inf);
@@ -151,9 +155,13 @@ analog begin
     I(kick1) <+ kick1_tau * ddt(V(kick1) - V(en1)) + V(kick1);
     I(kick2) <+ kick2_tau * ddt(V(kick2) - V(en2)) + V(kick2);
 
-    // stage currents and supply
-    stage1 = ratio1 * dac1 * V(en1) * (1 + kick1_a * V(kick1));
-    stage2 = ratio2 * dac2 * V(en2) * (1 + kick2_a * V(kick2));
+    // stage currents and supply. The replicas' triode degeneration makes
+    // the copy ratio grow with the DAC current as a power law, exact at
+    // ratio_iref.
+    stage1 = ratio1 * dac1 * pow(max(dac1, 1e-9) / ratio1_iref, ratio1_q)
+             * V(en1) * (1 + kick1_a * V(kick1));
+    stage2 = ratio2 * dac2 * pow(max(dac2, 1e-9) / ratio2_iref, ratio2_q)
+             * V(en2) * (1 + kick2_a * V(kick2));
     gm1 = stage1_gm * floored_power(stage1 / stage1_iref, stage1_p);
     gm2 = stage2_gm * floored_power(stage2 / stage2_iref, stage2_p);
     I(vdd, vss) <+ sup_off + 2 * (stage1 + stage2);

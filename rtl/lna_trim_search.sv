@@ -19,8 +19,8 @@ module lna_trim_search (
     output logic       pinned_high
 );
 
-    // Code that the typical corner picks, held from reset so that the LNA
-    // works before any search
+    // Nominal code, held from reset so that the LNA works before any search.
+    // The typical corner picks it or the code above.
     localparam logic [3:0] NOMINAL_CODE = 4'd6;
 
     typedef enum logic [1:0] {

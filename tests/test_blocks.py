@@ -15,7 +15,7 @@ CASES = Path(__file__).parent / "cases"
 INTERFACE = """
 lad_a_n0 lad_a_n1 lad_a_n2 lad_a_d1 lad_a_d2 lad_b_n0 lad_b_n1 lad_b_n2 lad_b_d1 lad_b_d2
 stage1_gm stage2_gm stage1_iref stage2_iref stage1_p stage2_p stage1_isat stage2_isat
-ratio1 ratio2 tank1_r tank1_f0 tank1_q tank2_r tank2_f0 tank2_q tank2_rdc
+ratio1 ratio2 ratio1_q ratio2_q ratio1_iref ratio2_iref tank1_r tank1_f0 tank1_q tank2_r tank2_f0 tank2_q tank2_rdc
 dac1_i0 dac1_w0 dac1_w1 dac1_w2 dac1_w3 dac2_i0 dac2_w0 dac2_w1 dac2_w2 dac2_w3
 iref_r iref_i sw_tau on1_tau on2_tau kick1_a kick2_a kick1_tau kick2_tau sup_off
 """.split()
@@ -75,8 +75,42 @@ def test_dac_block_from_a_tt_run(monkeypatch, tmp_path):
         assert extra[f"dac{output}_misfit"] < 1e-3
     assert extra["dac1_stage_ratio"] == pytest.approx(26, rel=0.03)
     assert extra["dac2_stage_ratio"] == pytest.approx(20, rel=0.03)
+    # plain replicas of that run copy at a nearly constant ratio
+    for output in (1, 2):
+        assert abs(result[f"ratio{output}_q"]) < 0.05
+        assert result[f"ratio{output}_iref"] == pytest.approx(47.7e-6, rel=0.01)
     assert result["iref_i"] == pytest.approx(20e-6)
     assert result["iref_r"] == pytest.approx(0.45355 / 20e-6, rel=1e-4)
+
+
+def bent_dac_figures(exponents):
+    """Figures of a DAC whose stages copy at 26 and 10 times (I/40 uA)^q."""
+    def figures(name, extra, expected):
+        text = (CASES / "blocks_dac_tt.log").read_text()
+        values = spice.parse_figures(text, expected)
+        for output, (ratio, exponent) in zip((1, 2), ((26, exponents[0]), (10, exponents[1]))):
+            for code in range(16):
+                current = values[f"dac{output}_{code}"]
+                values[f"stage{output}_{code}"] = ratio * current * (current / 40e-6) ** exponent
+        return values
+    return figures
+
+
+@pytest.mark.parametrize("exponents", [(0.3, 0.1), (0.1, 0.3)])
+def test_dac_block_fits_the_copy_ratio_exponent(monkeypatch, tmp_path, exponents):
+    corner, _ = fake_run(monkeypatch, tmp_path, bent_dac_figures(exponents))
+    result, extra = blocks.dac_block(corner, 9)
+    for output, exponent in zip((1, 2), exponents):
+        assert result[f"ratio{output}_q"] == pytest.approx(exponent, abs=1e-6)
+        assert result[f"ratio{output}_iref"] == pytest.approx(extra[f"dac{output}_code_current"])
+        assert extra[f"ratio{output}_misfit_db"] < 1e-6
+
+
+def test_dac_block_with_a_falling_ratio_gives_a_negative_exponent(monkeypatch, tmp_path):
+    corner, _ = fake_run(monkeypatch, tmp_path, bent_dac_figures((-0.2, 0.2)))
+    result, _ = blocks.dac_block(corner, 6)
+    assert result["ratio1_q"] == pytest.approx(-0.2, abs=1e-6)
+    assert result["ratio2_q"] == pytest.approx(0.2, abs=1e-6)
 
 
 def test_dac_block_reads_the_picked_code(monkeypatch, tmp_path):

@@ -169,6 +169,40 @@ def test_row_not_measured_keeps_its_verdict(tmp_path):
     assert line["verdict"] == "fail (pending)"
 
 
+def sentence_of(folder, row):
+    found, label = datasheet.load_run(folder, configuration())
+    text = datasheet.render(configuration(), found, label, RUN_NAME, "command")
+    return text[text.index(f"Row {row} ("):].split("\n")[0]
+
+
+def test_crossing_names_its_conditions(tmp_path):
+    assert sentence_of(write_run(tmp_path), "trim_margin_ff_hot") == (
+        "Row trim_margin_ff_hot (trim.picked_code, limit 1 to 14) is given below at ff_cold "
+        "with temp=85 and vdd=1.08, simulated on the extracted netlists.")
+
+
+@pytest.mark.parametrize("wheres, how", [
+    (["ss_hot cap_carea=1.35e-15 cap_cpara=0.9 rsh_rppd=234"],
+     "at ss_hot with cap_carea=1.35e-15, cap_cpara=0.9 and rsh_rppd=234"),
+    (["tt temp=-40 vdd=1.08", "tt temp=125 vdd=1.08"],
+     "at tt with temp=-40 or 125 and vdd=1.08"),
+])
+def test_crossing_sentence_follows_the_where_entries(wheres, how):
+    row = datasheet.Row(name="crossing", figure="trim.picked_code", unit="", about="",
+                        minimum=1, maximum=14, corners=[wheres[0].split()[0]], samples=0,
+                        combinations=len(wheres), stretch=False)
+    values = [datasheet.Value(where, *datasheet.parse_where(where), 7.0) for where in wheres]
+    section = datasheet.corner_section(datasheet.Summary(row, values), "schematic")
+    assert section[0] == (f"Row crossing (trim.picked_code, limit 1 to 14) is given below {how}, "
+                          "simulated on the schematics.")
+
+
+@pytest.mark.parametrize("row, how", [("power", "at tt"), ("gain", "at each corner")])
+def test_row_without_conditions_keeps_its_sentence(tmp_path, row, how):
+    sentence = sentence_of(write_run(tmp_path), row)
+    assert f"is given below {how}, simulated on the extracted netlists." in sentence
+
+
 def test_spread_over_samples(tmp_path):
     found, label = datasheet.load_run(write_run(tmp_path), configuration())
     text = datasheet.render(configuration(), found, label, RUN_NAME, "command")

@@ -2,6 +2,8 @@
 # test_decks.py    Figures computed from the bench decks
 # ----------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -69,3 +71,14 @@ def test_port_voltages_are_taken_against_their_returns(bounce):
     v1, i1, v2, i2 = decks.port_quantities(port_voltages(bounce), 1)
     assert (v1[0], v2[0]) == (pytest.approx(0.2), pytest.approx(0.2))
     assert i1[0] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("low, high", [(26.4, 28.1), (27.9, 28.0)])
+def test_flatness_is_the_band_spread(monkeypatch, low, high):
+    def deck_figures(corner, name, code, expected, *arguments, **keywords):
+        return {"gain_min_db": low, "gain_max_db": high, "gain_7g9_db": (low + high) / 2}
+
+    monkeypatch.setattr(decks, "deck_figures", deck_figures)
+    figures = decks.gain(None, SimpleNamespace(code=6))
+    assert figures["flatness_db"] == pytest.approx(high - low)
+    assert figures["flatness_db"] > 0

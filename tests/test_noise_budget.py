@@ -157,7 +157,7 @@ def test_schematic_devices_placed(tmp_path):
         assert placements[name] == group, name
     assert "r.xdut.xcoils1.xl2.l1" not in placements
     stage1 = [name for name in placements if name.startswith("xdut.xcore.xstage1.")]
-    assert sorted(placements[name] for name in stage1) == ["bias"] * 2 + ["mn1"] * 2 + ["mn3"] * 2
+    assert sorted(placements[name] for name in stage1) == ["bias"] * 3 + ["mn1"] * 2 + ["mn3"] * 2
 
 
 @pytest.mark.parametrize("value", ["1e15", "1000t"])

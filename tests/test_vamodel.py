@@ -31,7 +31,9 @@ BASE = {
     "stage1_iref": 1.0e-3,  "stage2_iref": 0.8e-3,
     "stage1_p":    0.6,     "stage2_p":    0.8,
     "stage1_isat": 10.0,    "stage2_isat": 10.0,
-    "ratio1":      26.0,    "ratio2":      20.0,
+    "ratio1":      26.0,    "ratio2":      10.0,
+    "ratio1_q":    0.0,     "ratio2_q":    0.0,
+    "ratio1_iref": 45e-6,   "ratio2_iref": 40e-6,
     "tank1_r":     250.0,   "tank1_f0":    7.7e9,   "tank1_q":     4.0,
     "tank2_r":     400.0,   "tank2_f0":    8.1e9,   "tank2_q":     6.0,
     "tank2_rdc":   20.0,
@@ -90,7 +92,9 @@ def dac_current(params, output, code, reference):
 
 
 def stage_current(params, stage, code, reference):
-    return params[f"ratio{stage}"] * dac_current(params, stage, code, reference)
+    current = dac_current(params, stage, code, reference)
+    bend = (current / params[f"ratio{stage}_iref"]) ** params[f"ratio{stage}_q"]
+    return params[f"ratio{stage}"] * current * bend
 
 
 def transconductance(params, stage, code, reference):
@@ -229,11 +233,12 @@ def assert_complex_close(measured, expected, decibel=0.01, degrees=0.1):
 # ----------------------------------------------------------------------------
 
 def test_parameters_are_the_declarations():
-    assert len(vamodel.PARAMETERS) == len(BASE) == 47
+    assert len(vamodel.PARAMETERS) == len(BASE) == 51
     assert set(vamodel.PARAMETERS) == set(BASE)
     # the exponents and reference currents of gm too, since gm must vanish with the current
     positive = {"sw_tau", "on1_tau", "on2_tau", "kick1_tau", "kick2_tau", "iref_r", "iref_i"}
     for stage in (1, 2):
+        positive.add(f"ratio{stage}_iref")
         positive |= {f"tank{stage}_{key}" for key in ("r", "f0", "q")}
         positive |= {f"stage{stage}_{key}" for key in ("gm", "iref", "p", "isat")}
     assert vamodel.POSITIVE == positive
@@ -426,6 +431,16 @@ def test_supply_at_each_code_and_off(dac_run):
     assert v_iref == pytest.approx(BASE["iref_i"] * BASE["iref_r"], rel=1e-6)
 
 
+def test_copy_ratio_bends_with_the_dac_current(tmp_path, osdi):
+    # unequal exponents of opposite sign, so a swap or a lost sign shows
+    bent = card(ratio1_q=0.3, ratio2_q=-0.2)
+    supplies, _, _ = supply_by_code(tmp_path, osdi, bent)
+    for code in range(16):
+        assert supplies[code] == pytest.approx(supply(bent, code), rel=1e-6)
+    swapped = card(ratio1_q=-0.2, ratio2_q=0.3)
+    assert max(abs(supplies[code] / supply(swapped, code) - 1) for code in range(16)) > 0.01
+
+
 def test_logic_threshold_is_half_the_supply(tmp_path, osdi):
     # trims at 0.4 and 0.6 of the supply with the stages on, then vctrl alone
     cases = [(0.4, 1.0, 0), (0.6, 1.0, 15), (0.0, 0.4, None), (0.0, 0.6, 0)]
@@ -496,7 +511,7 @@ def test_small_tone_gives_the_linear_gain(tmp_path, osdi):
 
 
 def test_stage2_tanh_fundamental(tmp_path, osdi):
-    params = card(stage2_isat=1e-3)
+    params = card(stage2_isat=0.5e-3)
     gm2 = transconductance(params, 2, 6, params["iref_i"])
     gate = 0.01
     ahead = abs(biquad(params, "a", FREQUENCY) * biquad(params, "b", FREQUENCY))
