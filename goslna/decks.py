@@ -38,10 +38,15 @@ def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=(),
     return spice.parse_figures(text, expected)
 
 
+BALANCE_FIGURES = ["amplitude_imbalance_db", "phase_imbalance_deg", "cm_to_dm_db",
+                   "cm_rejection_db"]
+
+
 def gain(corner, result):
     figures = deck_figures(corner, "gain", result.code,
                            ["gain_min_db", "gain_max_db", "gain_7g9_db"])
     figures["flatness_db"] = figures["gain_max_db"] - figures["gain_min_db"]
+    figures.update(deck_figures(corner, "balance", result.code, BALANCE_FIGURES))
     return figures
 
 
