@@ -29,14 +29,27 @@ Rsn      sn         rfn        50  noisy=0
 
 Ib1      vddi       vb1        {ibias1}
 Ib2      vddi       vb2        {ibias2}
-xmatch   rfp rfn g1p g1n s1p s1n vb1 vssi                  lna_match
+xladder  rfp rfn n1p n1n g1p g1n vb1 vssi                  lna_ladder
+xcoils1  n1p n1n g1p g1n s1p s1n vssi                      lna_ladder_coils
 xstage1  g1p g1n s1p s1n d1p d1n vddi vb1 vddi vssi        lna_stage1
 
 * Stage 1 drives its own tank. With its drains at vdd instead, the gates
 * lose the Miller load that reaches them through the cascodes, and the
-* ladder read 0.5 dB above its share of the whole LNA's gain at tt.
+* ladder read 0.5 dB above its share of the whole LNA's gain at tt. Stage 2
+* is loaded as in the LNA, since tank 1 follows its load.
 xload1   d1p d1n g2p g2n vb1 vb2 vddi vssi                 lna_load1
-xstage2  g2p g2n vddi vddi vddi vb2 vddi vssi              lna_stage2
+xstage2  g2p g2n outp outn vddi vb2 vddi vssi              lna_stage2
+xload2   outp outn vddi vssi                               lna_load2
+Cdetp    outp       vssi       50f
+Cdetn    outn       vssi       50f
+
+* ----------------------------------------------------------------------------
+* Wiring of the macro
+* ----------------------------------------------------------------------------
+
+* the ladder and its coils are placed apart from lna_match, so that the
+* wiring reaches n1p and n1n
+xwiring  rfp rfn n1p n1n g1p g1n s1p s1n d1p d1n g2p g2n outp outn vssi  lna_wiring
 
 .control
 * plain Newton fails on the replicas, so gmin stepping starts at once

@@ -39,7 +39,8 @@ Edriven  g1n        gn_bias    vdrive   vssi  -0.5
 * ----------------------------------------------------------------------------
 
 * the ladder supplies the degeneration coils, its port terminated
-xmatch   rfp rfn g1p g1n s1p s1n vb1 vssi                  lna_match
+xladder  rfp rfn n1p n1n g1p g1n vb1 vssi                  lna_ladder
+xcoils1  n1p n1n g1p g1n s1p s1n vssi                      lna_ladder_coils
 Rtermp   rfp        vssi       50
 Rtermn   rfn        vssi       50
 
@@ -47,9 +48,22 @@ xstage1  g1p g1n s1p s1n d1p_stage d1n_stage vddi vb1 vddi vssi  lna_stage1
 Vd1p     d1p        d1p_stage  0
 Vd1n     d1n        d1n_stage  0
 
-* tank 1 with the stage 2 gates that load it
+* Tank 1 with the stage 2 gates that load it. Stage 2 drives its own tank
+* and the detector, because its input follows its load: with its drains at
+* vdd, tank 1 read 0.07 dB low at 7.2 GHz and 0.22 dB high at 8.5 GHz
+* against the whole LNA at tt.
 xload1   d1p d1n g2p g2n vb1 vb2 vddi vssi                 lna_load1
-xstage2  g2p g2n vddi vddi vddi vb2 vddi vssi              lna_stage2
+xstage2  g2p g2n outp outn vddi vb2 vddi vssi              lna_stage2
+xload2   outp outn vddi vssi                               lna_load2
+Cdetp    outp       vssi       50f
+Cdetn    outn       vssi       50f
+
+* ----------------------------------------------------------------------------
+* Wiring of the macro
+* ----------------------------------------------------------------------------
+
+* on the tank's side of the ammeters, which then read the stage's own current
+xwiring  rfp rfn n1p n1n g1p g1n s1p s1n d1p d1n g2p g2n outp outn vssi  lna_wiring
 
 .csparam ibias1={ibias1}
 .csparam ilow={ilow}

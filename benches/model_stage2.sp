@@ -45,6 +45,14 @@ xload2   outp outn vddi vssi                               lna_load2
 Cdetp    outp       vssi       50f
 Cdetn    outn       vssi       50f
 
+* ----------------------------------------------------------------------------
+* Wiring of the macro
+* ----------------------------------------------------------------------------
+
+* on the tank's side of the ammeters; the nets ahead of stage 2 are not in
+* this bench, so their wiring ends at vssi
+xwiring  vssi vssi vssi vssi vssi vssi vssi vssi vssi vssi g2p g2n outp outn vssi  lna_wiring
+
 .csparam ibias2={ibias2}
 .csparam ilow={ilow}
 .csparam ihigh={ihigh}

@@ -33,12 +33,145 @@ class BlockError(spice.SpiceError):
     """A block simulation whose result cannot be used."""
 
 
-def run(corner, name, code, expected=(), extra=None, writes=()):
-    figures = decks.deck_figures(corner, name, code, list(expected), extra, writes=writes)
+def run(corner, name, code, expected=(), extra=None, writes=(), includes=()):
+    figures = decks.deck_figures(corner, name, code, list(expected), extra, writes=writes,
+                                 includes=includes)
     log = corner.folder / f"{name}.log"
     if UNCONVERGED.search(log.read_text()):
         raise BlockError(f"{name}: an operating point needed a transient (log {log})")
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Wiring of the macro
+# ----------------------------------------------------------------------------
+
+# RF nets of lna_core in the port order of the wiring subcircuit, which
+# ends in its ground
+RF_NETS = ("rfp", "rfn", "n1p", "n1n", "g1p", "g1n", "s1p", "s1n", "d1p", "d1n",
+           "g2p", "g2n", "outp", "outn")
+GROUND = "vss"
+MACRO = "lna_core"
+MACRO_SCHEMATIC = spice.ROOT / "circuits" / "lna_core.spice"
+DRAWN_STAGES = ("lna_stage1", "lna_stage2")
+WIRING_CELL = "lna_wiring"
+WIRING_FILE = "lna_wiring.spice"
+
+# Residuals under 0.1 aF are the rounding of two extractions, and are left out
+WIRING_FLOOR = 1e-19
+
+
+def stage_instances(schematic=MACRO_SCHEMATIC, cells=DRAWN_STAGES):
+    """Instance name and nets of each drawn stage where the macro's schematic places it."""
+    body = spice.subcircuits(schematic, [MACRO])[MACRO][1]
+    instances = {}
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].startswith("x") and words[-1] in cells:
+            if words[-1] in instances:
+                raise BlockError(f"{schematic}: {MACRO} places {words[-1]} twice")
+            instances[words[-1]] = (words[0], words[1:-1])
+    missing = [cell for cell in cells if cell not in instances]
+    if missing:
+        raise BlockError(f"{schematic}: {MACRO} places no " + ", ".join(missing))
+    return instances
+
+
+def cell_in_macro(pairs, ports, instance, nets):
+    """A cell's capacitances under the flat macro's names: each port as the
+    net that it connects to, and an internal net behind the instance name
+    (x1p of xstage1 is xstage1_x1p)."""
+    if len(ports) != len(nets):
+        raise BlockError(f"{instance} connects {len(nets)} nets to {len(ports)} ports")
+    names = dict(zip(ports, nets))
+    renamed = {}
+    for pair, value in pairs.items():
+        first, second = sorted(names.get(net, f"{instance}_{net}") for net in pair)
+        if first != second:
+            renamed[(first, second)] = renamed.get((first, second), 0.0) + value
+    return renamed
+
+
+def wiring(macro, cells, nets=RF_NETS):
+    """Capacitance of the macro's wiring on nets: the macro's extracted pairs less the cells'.
+
+    A residual between two of the nets stays between them, and one to any
+    other net is taken to ground. Returns ({pair: F}, {net: F to ground}).
+    """
+    present = {net for pair in macro for net in pair}
+    absent = sorted({net for cell in cells for pair in cell for net in pair} - present)
+    if absent:
+        raise BlockError("cell nets missing from the macro's extraction: " + ", ".join(absent))
+    missing = [net for net in nets if net not in present]
+    if missing:
+        raise BlockError("nets missing from the macro's extraction: " + ", ".join(missing))
+
+    residual = dict(macro)
+    for cell in cells:
+        for pair, value in cell.items():
+            residual[pair] = residual.get(pair, 0.0) - value
+
+    coupling = {}
+    ground = dict.fromkeys(nets, 0.0)
+    for (first, second), value in residual.items():
+        if first in ground and second in ground:
+            coupling[(first, second)] = value
+        elif first in ground:
+            ground[first] += value
+        elif second in ground:
+            ground[second] += value
+    coupling = {pair: value for pair, value in coupling.items() if abs(value) >= WIRING_FLOOR}
+
+    for net in nets:
+        total = ground[net] + sum(value for pair, value in coupling.items() if net in pair)
+        if total < -WIRING_FLOOR:
+            raise BlockError(f"{net} holds {-1e15 * total:.3g} fF less in the macro "
+                             "than in its cells")
+    return coupling, ground
+
+
+def wiring_deck(coupling, ground, nets=RF_NETS):
+    """The wiring as the subcircuit lna_wiring, its ports nets then ground."""
+    elements = [(f"C{net}", net, GROUND, value) for net, value in ground.items()
+                if abs(value) >= WIRING_FLOOR]
+    elements += [(f"C{first}_{second}", first, second, value)
+                 for (first, second), value in sorted(coupling.items())]
+    lines = ["* " + "-" * 76,
+             f"* {WIRING_FILE}    Wiring of {MACRO} on its RF nets",
+             "* " + "-" * 76,
+             "",
+             f".subckt {WIRING_CELL} {' '.join(nets)} {GROUND}"]
+    lines += [f"{name:<12} {first:<5} {second:<5} {value:.6e}"
+              for name, first, second, value in elements]
+    lines.append(f".ends {WIRING_CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def wiring_names(nets=RF_NETS):
+    return [f"wiring_{net}_ff" for net in nets]
+
+
+def wiring_figures(coupling, ground, nets=RF_NETS):
+    """Wiring capacitance of each net, to ground and to the other nets, in fF."""
+    figures = {}
+    for name, net in zip(wiring_names(nets), nets):
+        between = sum(value for pair, value in coupling.items() if net in pair)
+        figures[name] = 1e15 * (ground[net] + between)
+    return figures
+
+
+def macro_wiring(corner):
+    """The macro's wiring from this run's netlist, written into the run's folder."""
+    netlist = spice.subcircuits(corner.netlist, (MACRO,) + DRAWN_STAGES)
+    macro = spice.capacitances(netlist[MACRO][1])
+    cells = []
+    for cell, (instance, nets) in stage_instances().items():
+        ports, body = netlist[cell]
+        cells.append(cell_in_macro(spice.capacitances(body), ports, instance, nets))
+    coupling, ground = wiring(macro, cells)
+    path = corner.folder / WIRING_FILE
+    path.write_text(wiring_deck(coupling, ground))
+    return path, wiring_figures(coupling, ground)
 
 
 # ----------------------------------------------------------------------------
@@ -83,7 +216,7 @@ def dac_block(corner, code):
 # Gain stages
 # ----------------------------------------------------------------------------
 
-def stage_block(corner, stage, code, dac_currents):
+def stage_block(corner, stage, code, dac_currents, wiring_file):
     """gm, its bias law, tank and compression of one stage at the code's bias."""
     name = f"model_stage{stage}"
     written = [f"{name}_ac.txt", f"{name}_tran.txt"]
@@ -95,7 +228,7 @@ def stage_block(corner, stage, code, dac_currents):
                                  for index in range(SWEEP_POINTS)]
     if stage == 2:
         names.append("output_drop")
-    figures = run(corner, name, code, names, params, written)
+    figures = run(corner, name, code, names, params, written, [wiring_file])
 
     frequency, ac = twoport.read_ac(corner.folder / written[0], ["vtank", "idrain", "vgate"])
     gm = abs(fit.sample_at(frequency, ac["idrain"] / ac["vgate"], fit.FREQUENCY))
@@ -143,10 +276,10 @@ def stage_block(corner, stage, code, dac_currents):
 # Input ladder
 # ----------------------------------------------------------------------------
 
-def ladder_block(corner, code, dac_currents):
+def ladder_block(corner, code, dac_currents, wiring_file):
     written = ["model_ladder_ac.txt"]
     params = {"ibias1": dac_currents[1][code], "ibias2": dac_currents[2][code]}
-    run(corner, "model_ladder", code, (), params, written)
+    run(corner, "model_ladder", code, (), params, written, [wiring_file])
     frequency, ac = twoport.read_ac(corner.folder / written[0], ["ladder"])
     first, second, misfit = fit.ladder_fit(frequency, ac["ladder"])
     result = {}
@@ -244,14 +377,16 @@ def measure(corner, code):
     """Every model parameter at the corner and code, and figures worth printing."""
     if code not in CODES:
         raise BlockError(f"code {code} outside 0 to 15")
-    parameters, figures = dac_block(corner, code)
+    wiring_file, figures = macro_wiring(corner)
+    parameters, extra = dac_block(corner, code)
+    figures.update(extra)
     dac_currents = {output: [figures[f"dac{output}_current_{each}"] for each in CODES]
                     for output in (1, 2)}
     for stage in (1, 2):
-        result, extra = stage_block(corner, stage, code, dac_currents)
+        result, extra = stage_block(corner, stage, code, dac_currents, wiring_file)
         parameters.update(result)
         figures.update(extra)
-    result, extra = ladder_block(corner, code, dac_currents)
+    result, extra = ladder_block(corner, code, dac_currents, wiring_file)
     parameters.update(result)
     figures.update(extra)
     result, extra = turn_on_block(corner, code, parameters["iref_i"])

@@ -28,13 +28,14 @@ def tone_params():
 # ----------------------------------------------------------------------------
 
 def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=(),
-                 top=spice.TOP_CELL, osdi=()):
+                 top=spice.TOP_CELL, osdi=(), includes=()):
     """Run a bench deck at a code; files that it writes are removed first, so none is stale."""
     params = dict(trim.SOURCE_GROUNDED, code=code)
     params.update(extra or {})
     for written in writes:
         (corner.folder / written).unlink(missing_ok=True)
-    text = spice.run_batch(spice.compose(corner, name, params, top), corner.folder, stem or name, osdi)
+    deck = spice.compose(corner, name, params, top, includes)
+    text = spice.run_batch(deck, corner.folder, stem or name, osdi)
     return spice.parse_figures(text, expected)
 
 

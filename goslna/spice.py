@@ -107,14 +107,109 @@ def bench_body(name, params):
     return lines[0], settings + body
 
 
-def compose(corner, name, params, top=TOP_CELL):
-    """A deck at the corner; top is the file that defines the subcircuit lna."""
+def compose(corner, name, params, top=TOP_CELL, includes=()):
+    """A deck at the corner; top is the file that defines the subcircuit lna,
+    and includes are further files that the bench's own subcircuits need."""
     title, body = bench_body(name, params)
     head = [title,
             f'.include "{corner.header}"',
             f'.include "{corner.netlist}"',
             f'.include "{Path(top).resolve()}"']
+    for path in includes:
+        if not Path(path).is_file():
+            raise SpiceError(f"missing include {path}")
+        head.append(f'.include "{Path(path).resolve()}"')
     return "\n".join(head + body) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?")
+
+
+def spice_number(raw):
+    """A SPICE value with an optional scale (1.5e-15, 2.3f, 4meg)."""
+    match = NUMBER.fullmatch(raw.strip().lower())
+    if not match:
+        raise SpiceError(f"unreadable value {raw!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    """Lines with their + continuations joined, comments and blank lines left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SpiceError(f"continuation with nothing to continue: {raw.strip()}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(path, names):
+    """Ports and element lines of the named subcircuits of a netlist, in lower case.
+
+    A netlist may define a subcircuit more than once when several cells
+    include the same file, which is accepted only where the copies agree.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing netlist {path}")
+    wanted = {name.lower() for name in names}
+    found = {}
+    current = None
+    for line in logical_lines(path.read_text().lower()):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise SpiceError(f"{path}: subcircuit {words[1]} inside {current[0]}")
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise SpiceError(f"{path}: .ends outside a subcircuit")
+            name, ports, body = current
+            if name in wanted:
+                if name in found and found[name] != (ports, body):
+                    raise SpiceError(f"{path}: subcircuit {name} defined twice, differently")
+                found[name] = (ports, body)
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise SpiceError(f"{path}: subcircuit {current[0]} has no .ends")
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise SpiceError(f"{path}: no subcircuit " + ", ".join(missing))
+    return found
+
+
+def capacitances(lines):
+    """Capacitance between each pair of nets, summed over the C elements of
+    a subcircuit's lines; a pair is a sorted tuple of two net names."""
+    pairs = {}
+    for line in lines:
+        words = line.split()
+        if not words[0].startswith("c"):
+            continue
+        if len(words) != 4:
+            raise SpiceError(f"capacitor not read: {line}")
+        first, second = words[1:3]
+        value = spice_number(words[3])
+        if first == second:
+            continue
+        key = tuple(sorted((first, second)))
+        pairs[key] = pairs.get(key, 0.0) + value
+    return pairs
 
 
 # ----------------------------------------------------------------------------

@@ -34,8 +34,8 @@ def fake_run(monkeypatch, tmp_path, writer):
     """blocks.run that writes its outputs into tmp_path instead of simulating."""
     calls = []
 
-    def run(corner, name, code, expected=(), extra=None, writes=()):
-        calls.append((name, code, dict(extra or {})))
+    def run(corner, name, code, expected=(), extra=None, writes=(), includes=()):
+        calls.append((name, code, dict(extra or {}), list(includes)))
         return writer(name, dict(extra or {}), expected)
 
     monkeypatch.setattr(blocks, "run", run)
@@ -131,7 +131,7 @@ def test_dac_block_with_a_code_missing_fails(monkeypatch, tmp_path):
 def test_run_refuses_an_operating_point_from_a_transient(monkeypatch, tmp_path):
     # The case log is composed from ngspice 45's own message strings, since
     # no block run has yet fallen back to a transient operating point.
-    def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=()):
+    def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=(), includes=()):
         (corner.folder / f"{name}.log").write_text((CASES / "blocks_transient_op.log").read_text())
         return {}
 
@@ -141,7 +141,7 @@ def test_run_refuses_an_operating_point_from_a_transient(monkeypatch, tmp_path):
 
 
 def test_run_accepts_a_clean_log(monkeypatch, tmp_path):
-    def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=()):
+    def deck_figures(corner, name, code, expected, extra=None, stem=None, writes=(), includes=()):
         (corner.folder / f"{name}.log").write_text((CASES / "blocks_dac_tt.log").read_text())
         return {"dac1_0": 3.2657e-05}
 
@@ -154,6 +154,7 @@ def test_run_accepts_a_clean_log(monkeypatch, tmp_path):
 # ----------------------------------------------------------------------------
 
 FREQUENCY = np.linspace(6e9, 10e9, 401)
+WIRING = Path("lna_wiring.spice")
 DAC = {1: list(np.linspace(32.66e-6, 70.25e-6, 16)), 2: list(np.linspace(32.66e-6, 70.25e-6, 16))}
 
 
@@ -190,8 +191,9 @@ def flat_gm(value, phase_degrees):
 def test_stage_block_of_a_flat_gm(monkeypatch, tmp_path):
     corner, calls = fake_run(monkeypatch, tmp_path,
                              stage_writer(tmp_path, flat_gm(12.6e-3, -40), (270.0, 7.75e9, 2.4)))
-    result, extra = blocks.stage_block(corner, 1, 6, DAC)
+    result, extra = blocks.stage_block(corner, 1, 6, DAC, WIRING)
     assert calls[0][2]["ibias1"] == DAC[1][6]
+    assert calls[0][3] == [WIRING]
     assert calls[0][2]["ilow"] == DAC[1][0] and calls[0][2]["ihigh"] == DAC[1][15]
     assert result["stage1_gm"] == pytest.approx(12.6e-3, rel=1e-9)
     assert result["tank1_r"] == pytest.approx(270.0, rel=1e-6)
@@ -213,7 +215,7 @@ def test_stage_tank_keeps_the_shape_of_the_gain(monkeypatch, tmp_path):
 
     corner, _ = fake_run(monkeypatch, tmp_path,
                          stage_writer(tmp_path, falling, (330.0, 8.25e9, 1.63)))
-    result, extra = blocks.stage_block(corner, 2, 6, DAC)
+    result, extra = blocks.stage_block(corner, 2, 6, DAC, WIRING)
     assert result["stage2_gm"] == pytest.approx(12.6e-3, rel=1e-9)
     assert result["tank2_rdc"] == pytest.approx(21.7, rel=1e-9)
     assert result["ratio2"] == pytest.approx(20, rel=1e-9)
@@ -234,7 +236,7 @@ def test_stage_that_does_not_invert_fails(monkeypatch, tmp_path):
     corner, _ = fake_run(monkeypatch, tmp_path,
                          stage_writer(tmp_path, flat_gm(12.6e-3, -40), (270.0, 7.75e9, 2.4), -1.0))
     with pytest.raises(fit.FitError):
-        blocks.stage_block(corner, 1, 6, DAC)
+        blocks.stage_block(corner, 1, 6, DAC, WIRING)
 
 
 def test_stage_2_whose_outputs_rise_above_vdd_fails(monkeypatch, tmp_path):
@@ -245,7 +247,7 @@ def test_stage_2_whose_outputs_rise_above_vdd_fails(monkeypatch, tmp_path):
 
     corner, _ = fake_run(monkeypatch, tmp_path, raised)
     with pytest.raises(blocks.BlockError):
-        blocks.stage_block(corner, 2, 6, DAC)
+        blocks.stage_block(corner, 2, 6, DAC, WIRING)
 
 
 def test_stage_with_a_garbled_ac_file_fails(monkeypatch, tmp_path):
@@ -258,7 +260,7 @@ def test_stage_with_a_garbled_ac_file_fails(monkeypatch, tmp_path):
 
     corner, _ = fake_run(monkeypatch, tmp_path, garbled)
     with pytest.raises(tone.WaveformError):
-        blocks.stage_block(corner, 1, 6, DAC)
+        blocks.stage_block(corner, 1, 6, DAC, WIRING)
 
 
 # ----------------------------------------------------------------------------
@@ -275,8 +277,9 @@ def test_ladder_block_names_both_biquads(monkeypatch, tmp_path):
         return {}
 
     corner, calls = fake_run(monkeypatch, tmp_path, writer)
-    result, extra = blocks.ladder_block(corner, 6, DAC)
+    result, extra = blocks.ladder_block(corner, 6, DAC, WIRING)
     assert calls[0][2] == {"ibias1": DAC[1][6], "ibias2": DAC[2][6]}
+    assert calls[0][3] == [WIRING]
     a = {key: result[f"lad_a_{key}"] for key in ("n0", "n1", "n2", "d1", "d2")}
     b = {key: result[f"lad_b_{key}"] for key in ("n0", "n1", "n2", "d1", "d2")}
     assert np.allclose(fit.biquad_response(FREQUENCY, a) * fit.biquad_response(FREQUENCY, b),
