@@ -905,10 +905,17 @@ failed 11 of the 13 cases of search_logic in the same run.
 Every device but the coils is drawn in one macro, lna_core, from the kit's
 Magic device generators and wired by hand in Tcl (layout/). It holds the
 four drawn cells, the ladder's capacitors and Rb1, the coupling caps, Rb2,
-both bias bypass caps and the output loading. The differential halves are
-mirrored about the axis of the two stages, the RF routes run on TopMetal1
-and TopMetal2, and the bias and cas lines pass under a vss layer where they
-cross them. ``make layout`` writes the GDS and the LEF abstract, and the
+both bias bypass caps and the output loading. The RF half is an exact
+mirror image about the vertical axis of the macro. Both stages lie across
+the axis with their rows horizontal, and stage 1 brings its p pins out left
+of the axis and its n pins at the mirror positions, on Metal4 risers from
+its twisted bus pairs. A dummy island at the end of stage 1 opposite the
+replica carries the replica's vb1 wiring, so the outer p and n columns see
+the same metal. The RF routes run on TopMetal1 and TopMetal2. The bias
+nets reach the RF half along the axis or on runs drawn alike on both sides,
+and they turn into the channel beside the bias block only beyond 30 um
+from the axis, which is more than the extraction's 8 um side halo away from
+every RF net. ``make layout`` writes the GDS and the LEF abstract, and the
 picture below is written by ``make layout-plot`` (layout/plot.py).
 
 .. image:: layout.png
@@ -919,8 +926,8 @@ not drawn, and their terminals are pins of the macro.
 =============  ==================  ===========
 Cell           Outline             Area
 =============  ==================  ===========
-lna_core       159.2 x 148.0 um    23562 um²
-lna_stage1     45.2 x 23.8 um      1073 um²
+lna_core       161.2 x 148.0 um    23858 um²
+lna_stage1     49.3 x 23.8 um      1171 um²
 lna_stage2     31.8 x 13.2 um      419 um²
 lna_switch     24.3 x 9.4 um       229 um²
 lna_trim_dac   72.8 x 84.9 um      6183 um²

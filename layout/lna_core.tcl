@@ -20,10 +20,13 @@ load lna_core
 # Floor plan
 # ----------------------------------------------------------------------------
 
-# The differential halves mirror about x = axis, p left and n right. Stage 1
-# is turned so that its inputs face the ladder below and its drains the
-# coupling caps above. The bias block (DAC, bypass caps, switch) is right of
-# a channel that carries vss on Metal2 and the bias nets on Metal4.
+# The RF half is an exact mirror about x = axis, p left and n right. Stage 1
+# lies across the axis with its inputs facing the ladder below and its
+# drains the coupling caps above. Bias and supply runs within 'reach' of the
+# axis are drawn alike on both sides, and only beyond it turn right into a
+# channel of vertical Metal4 lines beside the bias block (DAC, bypass caps,
+# switch). Everything beyond 'reach' is more than Magic's 8 um side halo
+# away from every RF net.
 set axis 38.0
 
 proc core::x {side distance} {
@@ -33,6 +36,12 @@ proc core::x {side distance} {
 # rectangle given as distances from the axis on one side
 proc core::mirror {layer side d1 y1 d2 y2} {
     rect $layer [x $side $d1] $y1 [x $side $d2] $y2
+}
+
+# the same rectangle on both sides
+proc core::both {layer d1 y1 d2 y2} {
+    mirror $layer -1 $d1 $y1 $d2 $y2
+    mirror $layer 1 $d1 $y1 $d2 $y2
 }
 
 # via stack over a cut square, from distances on one side
@@ -46,27 +55,31 @@ proc core::mstack {from to side d1 y1 d2 y2 {grow 0.35}} {
 set bottom 0.0
 set top    148.0
 
-# channel, at distances right of the axis
-set vss_spine {34.0 36.0}
-set vb1_line  {37.4 38.0}
-set vb2_line  {38.6 39.2}
-set cas_line  {40.0 40.6}
-set block     44.0
+# vss spines on both sides, vdd spine on the left, and the channel, all as
+# distances from the axis
+set vss_spine {36.0 38.0}
+set vdd_spine {32.0 34.0}
+set reach     30.0
+set cas_line  {39.4 40.0}
+set vb1_line  {40.6 41.2}
+set vb2_line  {42.0 42.6}
+set block     46.0
 
-# fan-out levels under stage 1, one Metal4 track per net
-set stage1_bottom 46.0
-array set level {vb1 45.0 vss 43.6 g1n 42.2 g1p 40.8 s1n 39.4 s1p 38.0}
+# heights of the stage 1 row and of the bias runs
+set stage1_bottom 66.0
+set stage2_bottom 116.0
+set vb1_run       {49.7 50.3}
+set vb2_run       {114.25 114.75}
+set cas_run       {141.0 141.6}
 
 # ----------------------------------------------------------------------------
 # Drawn cells
 # ----------------------------------------------------------------------------
 
-# stage 1 with the midpoint of its gate pins on the axis
-set offset [expr {$axis - ([lindex [lna::label_at lna_stage1 270 0 0 g1p] 0] + [lindex [lna::label_at lna_stage1 270 0 0 g1n] 0]) / 2}]
-lna::child lna_stage1 xstage1 [core::snap $offset] $stage1_bottom 270
+# stage 1 and stage 2 with the midpoint of their gate pins on the axis
+set offset [expr {$axis - ([lindex [lna::label_at lna_stage1 0 0 0 g1p] 0] + [lindex [lna::label_at lna_stage1 0 0 0 g1n] 0]) / 2}]
+lna::child lna_stage1 xstage1 [core::snap $offset] $stage1_bottom
 
-# stage 2 centred on the axis in the same way
-set stage2_bottom 116.0
 set offset [expr {$axis - ([lindex [lna::label_at lna_stage2 0 0 0 g2p] 0] + [lindex [lna::label_at lna_stage2 0 0 0 g2n] 0]) / 2}]
 set stage2_box [lna::child lna_stage2 xstage2 [core::snap $offset] $stage2_bottom]
 
@@ -81,23 +94,27 @@ set switch_box [lna::child lna_switch xswitch [core::x 1 $block] 136.0 h]
 set cmim_wide {wmax 40 lmax 40}
 set resistor  {bar 0 guard 0}
 
-foreach {half side} {p -1 n 1} {
-    set left [expr {$side < 0}]
-
-    # ladder: C01 under C12, C2 and Rb1 towards the axis
-    lna::device cap_cmim xc01$half [expr {$left ? [core::x -1 30.35] : [core::x 1 17.5]}] 4.0 {w 11.65 l 11.65}
-    lna::device cap_cmim xc12$half [expr {$left ? [core::x -1 27.54] : [core::x 1 20.3]}] 21.0 {w 6.04 l 6.04}
-    lna::device cap_cmim xc2$half  [expr {$left ? [core::x -1 15.95] : [core::x 1 11.2]}] 21.5 {w 3.55 l 3.55}
-    lna::device rppd xrb1$half [expr {$left ? [core::x -1 7.7] : [core::x 1 6.3]}] 3.4 [concat {w 1 l 23} $resistor]
-
-    # coupling and Rb2
-    lna::device cap_cmim xcc$half  [expr {$left ? [core::x -1 14.4] : [core::x 1 3.2]}] 99.0 {w 10 l 10}
-    lna::device rppd xrb2$half [expr {$left ? [core::x -1 12.9] : [core::x 1 10.5]}] 111.11 [concat {w 2 l 2.5} $resistor]
-
-    # output loading, both resistors centred 10 um from the axis
-    lna::device rppd xr2$half [expr {$left ? [core::x -1 10.5] : [core::x 1 9.5]}] 131.0 [concat {w 1 l 4} $resistor]
-    lna::device sg13_lv_pmos xp2$half [expr {$left ? [core::x -1 7.725] : [core::x 1 5.275]}] 132.4 {w 1.1 l 0.13 nf 1 guard 1}
+# Each pair is placed n half first, at its inner edge's distance from the
+# axis, and the p half at the mirror of the n half's box
+proc core::pair {kind name distance y parameters} {
+    set box [lna::device $kind ${name}n [x 1 $distance] $y $parameters]
+    set width [expr {[lindex $box 2] - [lindex $box 0]}]
+    lna::device $kind ${name}p [snap [expr {[x -1 $distance] - $width}]] $y $parameters
 }
+
+# ladder: C01 under C12, C2 and Rb1 towards the axis
+core::pair cap_cmim xc01 17.5 4.0 {w 11.65 l 11.65}
+core::pair cap_cmim xc12 20.3 21.0 {w 6.04 l 6.04}
+core::pair cap_cmim xc2  11.2 21.5 {w 3.55 l 3.55}
+core::pair rppd xrb1 6.3 3.4 [concat {w 1 l 23} $resistor]
+
+# coupling and Rb2
+core::pair cap_cmim xcc 3.2 99.0 {w 10 l 10}
+core::pair rppd xrb2 10.5 111.11 [concat {w 2 l 2.5} $resistor]
+
+# output loading
+core::pair rppd xr2 9.5 131.0 [concat {w 1 l 4} $resistor]
+core::pair sg13_lv_pmos xp2 5.275 132.4 {w 1.1 l 0.13 nf 1 guard 1}
 
 # the p-side PMOS is flipped so that both drains face the axis
 select cell xp2p
@@ -106,28 +123,29 @@ select clear
 
 # bias bypass above the DAC, with their bottom plates joined
 lna::device cap_cmim xcb1 [core::x 1 $block] 94.0 [concat {w 37 l 37} $cmim_wide]
-lna::device cap_cmim xcb2 [core::x 1 83.0] 94.0 [concat {w 37 l 37} $cmim_wide]
-core::rect metal5 [core::x 1 82.0] 100.0 [core::x 1 83.5] 126.0
+lna::device cap_cmim xcb2 [core::x 1 [expr {$block + 39.0}]] 94.0 [concat {w 37 l 37} $cmim_wide]
+core::rect metal5 [core::x 1 [expr {$block + 38.0}]] 100.0 [core::x 1 [expr {$block + 39.5}]] 126.0
 
 # ----------------------------------------------------------------------------
 # Supply
 # ----------------------------------------------------------------------------
 
-# vss: bottom strap and the channel spine on Metal2, and a left spine for
-# the loading PMOS gates; vdd: left spine and top strap on Metal3
+# vss: bottom strap and a spine on each side on Metal2; vdd: left spine and
+# top strap on Metal3
 lassign [lna::pin_of xdac vss] x y
 core::rect metal2 [core::x -1 38.0] $bottom [expr {$x + 0.5}] 1.6
-core::rect metal2 [core::x -1 38.0] $bottom [core::x -1 36.0] 139.0
-core::rect metal2 [core::x 1 [lindex $vss_spine 0]] $bottom [core::x 1 [lindex $vss_spine 1]] 139.0
-core::rect metal3 [core::x -1 34.0] 32.5 [core::x -1 32.0] $top
-core::rect metal3 [core::x -1 34.0] 146.0 [core::x 1 70.0] $top
+core::both metal2 [lindex $vss_spine 0] $bottom [lindex $vss_spine 1] 139.0
+core::mirror metal3 -1 [lindex $vdd_spine 1] 32.5 [lindex $vdd_spine 0] $top
+lassign [lna::pin_of xswitch vdd] x y
+core::rect metal3 [core::x -1 [lindex $vdd_spine 1]] 146.0 [expr {$x + 1.0}] $top
 
-# vdd across to the DAC under the ladder's top, clear of the fan-out
-core::rect metal3 [core::x -1 34.0] 32.5 [core::x 1 42.6] 33.5
+# vdd across to the DAC under the ladder's top, clear of the RF lines
+set tap [expr {$block - 2.4}]
+core::rect metal3 [core::x -1 [lindex $vdd_spine 1]] 32.5 [core::x 1 [expr {$tap + 1.0}]] 33.5
 lassign [lna::pin_of xdac vdd] x y
-core::rect metal1 [core::x 1 41.6] [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
-core::stack 1 3 [core::x 1 41.7] [expr {$y - 0.4}] [core::x 1 42.5] [expr {$y + 0.4}] 0.1 0.1
-core::rect metal3 [core::x 1 41.6] 32.5 [core::x 1 42.6] [expr {$y + 0.5}]
+core::rect metal1 [core::x 1 $tap] [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+core::stack 1 3 [core::x 1 [expr {$tap + 0.1}]] [expr {$y - 0.4}] [core::x 1 [expr {$tap + 0.9}]] [expr {$y + 0.4}] 0.1 0.1
+core::rect metal3 [core::x 1 $tap] 32.5 [core::x 1 [expr {$tap + 1.0}]] [expr {$y + 0.5}]
 
 # DAC vss pin down to the strap
 lassign [lna::pin_of xdac vss] x y
@@ -138,15 +156,15 @@ core::stack 1 2 [expr {$x - 0.4}] 0.6 [expr {$x + 0.4}] 1.4 0.05 0.05
 # Ladder
 # ----------------------------------------------------------------------------
 
-# vb1 feed along the bottom on Metal3 under a vss Metal4 shield, since every
-# coil pin route crosses it
-core::rect metal3 [core::x -1 8.0] 2.5 [core::x 1 [lindex $vb1_line 1]] 3.1
-core::rect metal4 [core::x -1 33.0] 2.2 [core::x 1 [lindex $vss_spine 1]] 3.4
-foreach d {30.0 20.0} {
-    core::rect metal3 [core::x -1 $d] 1.0 [core::x -1 [expr {$d - 1.0}]] 3.0
-    core::rect via2 [core::x -1 [expr {$d - 0.2}]] 1.1 [core::x -1 [expr {$d - 0.8}]] 1.5
-    core::rect via3 [core::x -1 [expr {$d - 0.2}]] 2.3 [core::x -1 [expr {$d - 0.8}]] 2.9
-}
+# vb1 feed between the Rb1 feet on Metal3 under a vss Metal4 shield, since
+# the s1 and g1 lines cross it. The shield drops to the vss strap under the
+# C2 ground strips at both ends.
+core::rect metal3 [core::x -1 7.4] 2.5 [core::x 1 7.4] 3.1
+core::rect metal4 [core::x -1 14.5] 2.2 [core::x 1 14.5] 3.4
+core::both metal4 12.5 0.9 14.5 2.2
+core::both metal3 12.8 0.9 14.2 2.0
+core::both via2 12.9 1.0 14.1 1.4
+core::both via3 12.9 1.5 14.1 1.9
 
 foreach {half side} {p -1 n 1} {
     # rf: C01 top plate down to its pin
@@ -172,16 +190,6 @@ foreach {half side} {p -1 n 1} {
     core::stack 2 6 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] 0.32 0.32
     core::mstack 6 7 $side 8.55 23.0 10.45 26.0 0
 
-    # g1 line from the fan-out to its pin
-    core::mirror metal7 $side 8.5 $bottom 10.5 [expr {$level(g1$half) + 0.3}]
-    core::mstack 5 7 $side 8.55 0.35 10.45 2.25
-    lna::pin g1$half metal5 [core::x $side 8.5] $bottom [core::x $side 10.5] 2.0
-
-    # s1 line likewise
-    core::mirror metal7 $side 3.8 $bottom 5.8 [expr {$level(s1$half) + 0.3}]
-    core::mstack 5 7 $side 3.85 0.35 5.75 2.25
-    lna::pin s1$half metal5 [core::x $side 3.8] $bottom [core::x $side 5.8] 2.0
-
     # C2 bottom plate to the shield
     core::mirror metal5 $side 11.5 18.5 15.5 21.6
     core::mstack 4 5 $side 12.0 19.0 15.0 20.5 0.1
@@ -194,128 +202,98 @@ foreach {half side} {p -1 n 1} {
 }
 
 # ----------------------------------------------------------------------------
-# Fan-out under stage 1
+# Stage 1 inputs
 # ----------------------------------------------------------------------------
 
-# Each pin drops on Metal3 to its own level and runs on Metal4 to its line
-proc core::drop {net level to_x} {
-    lassign [lna::pin_of xstage1 $net] x y
-    set half [expr {$net in {s1n s1p} ? 0.6 : ($net eq "vss" ? 0.5 : 0.2)}]
-    rect metal3 [expr {$x - $half}] [expr {$level - 0.3}] [expr {$x + $half}] [expr {$y + 0.4}]
-    stack 3 4 [expr {$x - $half + 0.06}] [expr {$level - 0.24}] [expr {$x + $half - 0.06}] [expr {$level + 0.24}] 0.06 0.06
-    rect metal4 [expr {min($x - $half, $to_x)}] [expr {$level - 0.3}] [expr {max($x + $half, $to_x)}] [expr {$level + 0.3}]
+# g1 and s1 lines on TopMetal2 straight up from their pins to the Metal4
+# risers under stage 1
+foreach {net distance width} {g1 9.5 1.0 s1 4.8 1.2} {
+    foreach {half side} {p -1 n 1} {
+        lassign [lna::pin_of xstage1 $net$half] x y
+        set edge [expr {$y - 0.5}]
+        core::mirror metal7 $side [expr {$distance - 1.0}] $bottom [expr {$distance + 1.0}] [expr {$edge - 0.05}]
+        core::mstack 5 7 $side [expr {$distance - 0.95}] 0.35 [expr {$distance + 0.95}] 2.25
+        lna::pin $net$half metal5 [core::x $side [expr {$distance - 1.0}]] $bottom [core::x $side [expr {$distance + 1.0}]] 2.0
+        core::mstack 4 7 $side [expr {$distance - 0.95}] [expr {$edge - 2.3}] [expr {$distance + 0.95}] [expr {$edge - 0.4}]
+        core::mirror metal4 $side [expr {$distance - $width / 2}] [expr {$edge - 0.4}] [expr {$distance + $width / 2}] [expr {$edge + 0.5}]
+    }
 }
 
-core::drop vb1 $level(vb1) [core::x 1 [lindex $vb1_line 1]]
-core::drop vss $level(vss) [core::x 1 [lindex $vss_spine 1]]
-core::drop g1n $level(g1n) [core::x 1 10.5]
-core::drop g1p $level(g1p) [core::x -1 10.5]
-core::drop s1n $level(s1n) [core::x 1 5.8]
-lassign [lna::pin_of xstage1 s1p] x y
-core::rect metal3 [expr {$x - 0.6}] [expr {$level(s1p) - 0.3}] [expr {$x + 0.6}] [expr {$y + 0.4}]
-core::stack 3 4 [expr {$x - 0.54}] [expr {$level(s1p) - 0.24}] [expr {$x + 0.54}] [expr {$level(s1p) + 0.24}] 0.06 0.06
-core::stack 4 7 [expr {$x - 0.95}] [expr {$level(s1p) - 1.7}] [expr {$x + 0.95}] [expr {$level(s1p) + 0.2}] 0.35 0.35
-
-foreach {net side distance} {g1n 1 9.5 g1p -1 9.5 s1n 1 4.8} {
-    core::mstack 4 7 $side [expr {$distance - 0.95}] [expr {$level($net) - 1.65}] [expr {$distance + 0.95}] [expr {$level($net) + 0.25}]
-}
-
-# vss track into the channel spine
-core::rect via2 [core::x 1 [lindex $vss_spine 0]] [expr {$level(vss) - 0.25}] [core::x 1 [lindex $vss_spine 1]] [expr {$level(vss) + 0.25}]
-core::rect via3 [core::x 1 [lindex $vss_spine 0]] [expr {$level(vss) - 0.25}] [core::x 1 [lindex $vss_spine 1]] [expr {$level(vss) + 0.25}]
-core::rect metal3 [core::x 1 [lindex $vss_spine 0]] [expr {$level(vss) - 0.3}] [core::x 1 [lindex $vss_spine 1]] [expr {$level(vss) + 0.3}]
-
 # ----------------------------------------------------------------------------
-# Bias
+# Stage 1 supply and bias
 # ----------------------------------------------------------------------------
 
-# vb1 from the DAC down the channel to the fan-out and the ladder feed
+# vss band and vdd strap out to the spines, on both sides
+lassign [lna::pin_of xstage1 vss] x y
+core::rect metal2 [core::x -1 [lindex $vss_spine 0]] [expr {$y - 0.5}] [core::x 1 [lindex $vss_spine 0]] [expr {$y + 0.5}]
+lassign [lna::pin_of xstage1 vdd] x y
+core::rect metal3 [core::x -1 [lindex $vdd_spine 0]] [expr {$y - 0.5}] [core::x 1 $reach] [expr {$y + 0.5}]
+
+# cas strap out to the reach on the left and to the cas line on the right
+lassign [lna::pin_of xstage1 cas] x y
+core::rect metal5 [core::x -1 $reach] [expr {$y - 0.62}] [core::x 1 [lindex $cas_line 1]] [expr {$y + 0.62}]
+core::stack 4 5 [core::x 1 [expr {[lindex $cas_line 0] + 0.1}]] [expr {$y - 0.4}] [core::x 1 [expr {[lindex $cas_line 1] - 0.1}]] [expr {$y + 0.4}] 0.1 0.1
+
+# vb1 up the axis from the ladder's feed to stage 1, crossed at the run
+# from the channel, which reaches as far left as right
+lassign [lna::pin_of xstage1 vb1] x y
+core::rect metal3 [expr {$axis - 0.3}] 2.5 [expr {$axis + 0.3}] 4.4
+core::rect via3 [expr {$axis - 0.2}] 3.9 [expr {$axis + 0.2}] 4.3
+core::rect metal4 [expr {$axis - 0.25}] 3.84 [expr {$axis + 0.25}] $y
+core::rect metal4 [core::x -1 $reach] [lindex $vb1_run 0] [core::x 1 [lindex $vb1_line 1]] [lindex $vb1_run 1]
+
+# ----------------------------------------------------------------------------
+# Bias channel
+# ----------------------------------------------------------------------------
+
+# vb1 from the DAC down to its run, and onto Cb1's top plate
 lassign [lna::pin_of xdac ib1] x y
 core::rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] 89.0
 core::rect metal4 [core::x 1 [lindex $vb1_line 0]] 88.4 [expr {$x + 0.2}] 89.0
-core::rect metal4 [core::x 1 [lindex $vb1_line 0]] 2.5 [core::x 1 [lindex $vb1_line 1]] 89.0
-core::stack 3 4 [core::x 1 [lindex $vb1_line 0]] 2.56 [core::x 1 [lindex $vb1_line 1]] 3.04 0 0.06
+core::rect metal4 [core::x 1 [lindex $vb1_line 0]] [lindex $vb1_run 0] [core::x 1 [lindex $vb1_line 1]] 89.0
+core::rect metal6 [core::x 1 [expr {$block + 0.6}]] 89.2 [core::x 1 [expr {$block + 2.6}]] 95.0
+core::stack 4 6 [core::x 1 [expr {$block + 0.9}]] 89.5 [core::x 1 [expr {$block + 2.3}]] 90.5 0.35 0.35
+core::rect metal4 [core::x 1 [expr {$block + 0.55}]] 88.4 [core::x 1 [expr {$block + 2.65}]] 90.85
 
-# vb1 onto Cb1's top plate
-core::rect metal6 [core::x 1 44.6] 89.2 [core::x 1 46.6] 95.0
-core::stack 4 6 [core::x 1 44.9] 89.5 [core::x 1 46.3] 90.5 0.35 0.35
-core::rect metal4 [core::x 1 44.55] 88.4 [core::x 1 46.65] 90.85
-
-# vb2 from the DAC to Cb2 and left through the channel
+# vb2 from the DAC to Cb2 and up its line to the vb2 run
 lassign [lna::pin_of xdac ib2] x y
 core::rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] 92.2
-core::rect metal4 [core::x 1 [lindex $vb2_line 0]] 91.6 [core::x 1 88.0] 92.2
-core::rect metal4 [core::x 1 [lindex $vb2_line 0]] 91.6 [core::x 1 [lindex $vb2_line 1]] 117.5
-core::rect metal6 [core::x 1 85.6] 90.3 [core::x 1 87.6] 95.0
-core::stack 4 6 [core::x 1 85.9] 90.6 [core::x 1 87.3] 91.6 0.35 0.35
-core::rect metal4 [core::x 1 32.5] 116.9 [core::x 1 [lindex $vb2_line 1]] 117.5
-core::stack 1 4 [core::x 1 32.6] 116.95 [core::x 1 33.2] 117.45 0.05 0.05
-core::rect metal1 [core::x 1 32.5] 114.25 [core::x 1 33.3] 117.5
+core::rect metal4 [core::x 1 [lindex $vb2_line 0]] 91.6 [core::x 1 [expr {$block + 44.0}]] 92.2
+core::rect metal4 [core::x 1 [lindex $vb2_line 0]] 91.6 [core::x 1 [lindex $vb2_line 1]] [expr {[lindex $vb2_run 1] + 0.1}]
+core::rect metal6 [core::x 1 [expr {$block + 41.6}]] 90.3 [core::x 1 [expr {$block + 43.6}]] 95.0
+core::stack 4 6 [core::x 1 [expr {$block + 41.9}]] 90.6 [core::x 1 [expr {$block + 43.3}]] 91.6 0.35 0.35
+core::stack 1 4 [core::x 1 [expr {[lindex $vb2_line 0] + 0.05}]] [expr {[lindex $vb2_run 0] + 0.05}] \
+    [core::x 1 [expr {[lindex $vb2_line 1] - 0.05}]] [expr {[lindex $vb2_run 1] - 0.05}] 0.05 0.05
 
-# vb2 run on Metal1 under a vss Metal2 shield where it passes the g2 risers
-# and the d1n line
-lassign [lna::pin_of xstage2 vb2] x y
-core::rect metal1 [expr {$x - 0.3}] 114.25 [core::x 1 33.3] 114.75
-core::stack 1 3 [expr {$x - 0.25}] 114.3 [expr {$x + 0.25}] 114.7 0.05 0.05
-core::rect metal4 [expr {$x - 0.16}] 114.25 [expr {$x + 0.16}] [expr {$y + 0.15}]
-core::rect via3 [expr {$x - 0.1}] 114.35 [expr {$x + 0.1}] 114.65
-core::mirror metal2 -1 -3.7 113.9 3.7 115.1
-core::mirror metal2 1 17.0 113.9 [lindex $vss_spine 1] 115.1
-
-# The middle shield piece is grounded on stage 2's vss strap just above it
-set strap [expr {$stage2_bottom + 0.5}]
-core::rect metal3 [expr {$axis - 1.2}] 114.0 [expr {$axis + 1.2}] $strap
-core::rect via2 [expr {$axis - 0.8}] 114.3 [expr {$axis + 0.8}] 114.7
-
-# cas from the switch down the channel to stage 2, then down to stage 1
+# cas from the switch down its line to the stage 1 strap, and left along
+# its run above the outputs
 lassign [lna::pin_of xswitch cas] x y
+set cas_y [lindex [lna::pin_of xstage1 cas] 1]
 core::rect metal4 [core::x 1 [lindex $cas_line 0]] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
-core::rect metal4 [core::x 1 [lindex $cas_line 0]] 124.2 [core::x 1 [lindex $cas_line 1]] [expr {$y + 0.3}]
-lassign [lna::pin_of xstage2 cas] x y
-core::rect metal3 [expr {$x - 0.1}] [expr {$y - 0.5}] [core::x 1 16.4] [expr {$y + 0.5}]
-core::stack 3 4 [core::x 1 15.2] [expr {$y - 0.4}] [core::x 1 16.2] [expr {$y + 0.4}] 0.1 0.1
-core::rect metal4 [core::x 1 15.1] [expr {$y - 0.3}] [core::x 1 [lindex $cas_line 1]] [expr {$y + 0.3}]
-core::rect metal4 [core::x 1 22.0] 92.0 [core::x 1 22.6] [expr {$y + 0.3}]
-lassign [lna::pin_of xstage1 cas] x y
-core::rect metal5 [expr {$x - 0.6}] [expr {$y - 0.4}] [expr {$x + 0.6}] 92.6
-core::stack 4 5 [expr {$x - 0.5}] 91.8 [expr {$x + 0.5}] 92.5 0.1 0.1
-core::rect metal4 [expr {$x - 0.6}] 92.0 [core::x 1 22.6] 92.6
-
-# Metal5 shield over the cas track under the d1n line, tied down to a vss
-# Metal2 track beside it
-set cas_y [lindex [lna::pin_of xstage2 cas] 1]
-core::mirror metal5 1 17.2 [expr {$cas_y - 1.0}] 21.8 [expr {$cas_y + 2.4}]
-core::mstack 2 5 1 17.6 [expr {$cas_y + 1.3}] 21.4 [expr {$cas_y + 2.0}] 0.1
-core::mirror metal2 1 17.5 [expr {$cas_y + 1.2}] [lindex $vss_spine 1] [expr {$cas_y + 2.1}]
+core::rect metal4 [core::x 1 [lindex $cas_line 0]] [expr {$cas_y - 0.5}] [core::x 1 [lindex $cas_line 1]] \
+    [expr {max($y + 0.3, [lindex $cas_run 1])}]
+core::rect metal4 [core::x -1 $reach] [lindex $cas_run 0] [core::x 1 [lindex $cas_line 1]] [lindex $cas_run 1]
 
 # ----------------------------------------------------------------------------
 # Stage 1 drains to the coupling caps and the d1 pins
 # ----------------------------------------------------------------------------
 
-lassign [lna::pin_of xstage1 d1p] x y
-core::rect metal3 [expr {$x - 0.6}] [expr {$y - 0.4}] [expr {$x + 0.6}] 92.0
-core::stack 3 4 [expr {$x - 0.5}] 90.1 [expr {$x + 0.5}] 91.0 0.1 0.1
-core::stack 4 7 [expr {$x - 0.95}] 90.05 [expr {$x + 0.95}] 91.95 0.35 0.35
-core::mirror metal7 -1 [expr {$axis - $x - 1.3}] 89.7 20.5 92.3
-
-lassign [lna::pin_of xstage1 d1n] x y
-core::rect metal3 [expr {$x - 0.6}] [expr {$y - 0.4}] [expr {$x + 0.6}] 95.8
-core::rect via3 [expr {$x - 0.5}] 94.8 [expr {$x + 0.5}] 95.6
-core::rect metal4 [expr {$x - 0.6}] 94.7 [core::x -1 9.0] 95.7
-core::mstack 4 7 -1 10.45 94.25 8.55 96.15
-core::rect metal7 [core::x -1 10.5] 94.2 [core::x 1 20.5] 96.2
-
 foreach {half side} {p -1 n 1} {
-    set start [expr {$side < 0 ? 90.0 : 94.2}]
-    core::mirror metal7 $side 18.5 $start 20.5 $top
+    lassign [lna::pin_of xstage1 d1$half] x y
+    set distance [expr {abs($x - $axis)}]
+    set edge [expr {$y + 0.5}]
+    core::mirror metal4 $side [expr {$distance - 0.5}] [expr {$edge - 0.5}] [expr {$distance + 0.5}] [expr {$edge + 0.4}]
+    core::mstack 4 7 $side [expr {$distance - 0.95}] [expr {$edge + 0.4}] [expr {$distance + 0.95}] [expr {$edge + 2.3}]
+    core::mirror metal7 $side [expr {$distance - 1.0}] [expr {$edge + 0.05}] [expr {$distance + 1.0}] 106.0
     core::mirror metal7 $side 11.0 103.0 20.5 106.0
     core::mstack 6 7 $side 11.5 103.55 13.4 105.45 0
+    core::mirror metal7 $side 18.5 103.0 20.5 $top
     core::mstack 5 7 $side 18.55 [expr {$top - 2.3}] 20.45 [expr {$top - 0.35}]
     lna::pin d1$half metal5 [core::x $side 18.5] [expr {$top - 2.0}] [core::x $side 20.5] $top
 }
 
 # ----------------------------------------------------------------------------
-# Coupling bottom plates to the stage 2 gates, and Rb2
+# Coupling bottom plates to the stage 2 gates, Rb2 and vb2
 # ----------------------------------------------------------------------------
 
 foreach {half side} {p -1 n 1} {
@@ -330,6 +308,35 @@ foreach {half side} {p -1 n 1} {
     core::rect metal2 [expr {min($rx, $x)}] [expr {$ry - 0.18}] [expr {max($rx, $x)}] [expr {$ry + 0.18}]
     core::stack 2 4 [expr {$x - 0.3}] [expr {$ry - 0.12}] [expr {$x + 0.3}] [expr {$ry + 0.12}] 0.06 0.1
 }
+
+# The vb2 run is on Metal1 under a vss Metal2 shield, since the g2 risers
+# and the d1 lines cross it. It rises to stage 2's vb2 pin, which is left
+# of the axis, and to a stub at the mirror position.
+lassign [lna::pin_of xstage2 vb2] x y
+set distance [expr {abs($x - $axis)}]
+core::rect metal1 [core::x -1 $reach] [lindex $vb2_run 0] [core::x 1 [lindex $vb2_line 1]] [lindex $vb2_run 1]
+foreach side {-1 1} {
+    set x [core::x $side $distance]
+    core::stack 1 3 [expr {$x - 0.25}] [expr {[lindex $vb2_run 0] + 0.05}] [expr {$x + 0.25}] [expr {[lindex $vb2_run 1] - 0.05}] 0.05 0.05
+    core::rect metal4 [expr {$x - 0.16}] [lindex $vb2_run 0] [expr {$x + 0.16}] [expr {$y + 0.15}]
+    core::rect via3 [expr {$x - 0.1}] [expr {[lindex $vb2_run 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $vb2_run 1] - 0.1}]
+}
+
+# The shield leaves gaps at the Rb2 heads and at the vb2 stacks
+lassign [lna::terminal xrb2n R1] head
+set head [expr {$head - $axis}]
+core::rect metal2 [core::x -1 [expr {$head - 1.3}]] 113.9 [core::x 1 [expr {$head - 1.3}]] 115.1
+core::both metal2 [expr {$head + 1.3}] 113.9 [expr {$distance - 0.65}] 115.1
+core::both metal2 [expr {$distance + 0.65}] 113.9 [lindex $vss_spine 0] 115.1
+
+# The middle shield piece is grounded on stage 2's vss strap just above it
+set strap [expr {$stage2_bottom + 0.5}]
+core::rect metal3 [expr {$axis - 1.2}] 114.0 [expr {$axis + 1.2}] $strap
+core::rect via2 [expr {$axis - 0.8}] 114.3 [expr {$axis + 0.8}] 114.7
+
+# cas from the run down the axis to stage 2
+lassign [lna::pin_of xstage2 cas] x y
+core::rect metal4 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [lindex $cas_run 1]
 
 # ----------------------------------------------------------------------------
 # Outputs and loading
@@ -360,27 +367,26 @@ foreach {half side} {p -1 n 1} {
     core::mirror metal3 $side 7.7 [expr {$cy - 0.4}] 8.5 $top
     core::mirror metal2 $side 6.4 [expr {$cy + 0.625}] 6.6 138.3
     core::mirror metal2 $side 6.4 [expr {$cy - 1.4}] 6.6 [expr {$cy - 0.625}]
-    core::mirror metal2 $side 6.4 137.7 [expr {$side < 0 ? 38.0 : [lindex $vss_spine 1]}] 138.3
+    core::mirror metal2 $side 6.4 137.7 [lindex $vss_spine 1] 138.3
 }
 
 # ----------------------------------------------------------------------------
 # Supply taps of the drawn cells
 # ----------------------------------------------------------------------------
 
-# stage 1 vdd on its top edge, to the left spine
-lassign [lna::pin_of xstage1 vdd] x y
-core::rect metal3 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] 93.8
-core::rect metal3 [core::x -1 34.0] 92.8 [expr {$x + 0.5}] 93.8
-
-# stage 2 vdd on its left edge, to the left spine
+# Stage 2 vdd on its left edge to the left spine, and vss out of its right
+# end into the right spine. Each run has a stub at the mirror position,
+# since the d1 lines cross them.
 lassign [lna::pin_of xstage2 vdd] x y
-core::rect metal3 [core::x -1 34.0] [expr {$y - 0.18}] [expr {$x + 0.1}] [expr {$y + 0.18}]
-
-# stage 2 vss strap out of its right end into the channel spine
-lassign [lna::pin_of xstage2 vss] x y
+set left [lindex $stage2_box 0]
 set right [lindex $stage2_box 2]
+core::rect metal3 [core::x -1 [lindex $vdd_spine 1]] [expr {$y - 0.18}] [expr {$x + 0.1}] [expr {$y + 0.18}]
+core::rect metal3 [expr {2 * $axis - $left}] [expr {$y - 0.18}] [core::x 1 [expr {$reach + 1.5}]] [expr {$y + 0.18}]
+
+lassign [lna::pin_of xstage2 vss] x y
 core::rect metal3 [expr {$right - 0.5}] [expr {$y - 0.16}] [core::x 1 [lindex $vss_spine 1]] [expr {$y + 0.16}]
 core::rect via2 [core::x 1 [lindex $vss_spine 0]] [expr {$y - 0.1}] [core::x 1 [lindex $vss_spine 1]] [expr {$y + 0.1}]
+core::rect metal3 [core::x -1 [expr {$reach + 1.5}]] [expr {$y - 0.16}] [expr {$left + 0.5}] [expr {$y + 0.16}]
 
 # switch: vss strap onto the joined bypass plates, vdd up to the strap
 lassign [lna::pin_of xswitch vss] x y
@@ -390,9 +396,9 @@ lassign [lna::pin_of xswitch vdd] x y
 core::rect metal3 [expr {$x - 1.0}] [expr {$y - 0.2}] [expr {$x + 1.0}] $top
 
 # bypass plates to the vss spine
-core::mirror metal5 1 41.6 110.0 44.5 114.0
-core::mstack 2 5 1 41.8 110.3 43.4 113.7 0.1
-core::mirror metal2 1 [lindex $vss_spine 0] 110.2 43.5 113.8
+core::mirror metal5 1 [expr {$block - 2.4}] 110.0 [expr {$block + 0.5}] 114.0
+core::mstack 2 5 1 [expr {$block - 2.2}] 110.3 [expr {$block - 0.6}] 113.7 0.1
+core::mirror metal2 1 [lindex $vss_spine 0] 110.2 [expr {$block - 0.5}] 113.8
 
 # ----------------------------------------------------------------------------
 # Control pins
@@ -409,7 +415,7 @@ core::rect metal4 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {[lindex $switch_bo
 core::rect metal4 [expr {[lindex $switch_box 2] + 0.4}] [expr {$y - 0.3}] [expr {[lindex $switch_box 2] + 1.0}] $top
 lna::pin vctrl metal4 [expr {[lindex $switch_box 2] + 0.4}] [expr {$top - 0.6}] [expr {[lindex $switch_box 2] + 1.0}] $top
 
-lna::pin vdd metal3 [core::x -1 34.0] [expr {$top - 2.0}] [core::x -1 32.0] $top
+lna::pin vdd metal3 [core::x -1 [lindex $vdd_spine 1]] [expr {$top - 2.0}] [core::x -1 [lindex $vdd_spine 0]] $top
 lna::pin vss metal2 [core::x -1 38.0] $bottom [core::x -1 36.0] 1.6
 
 # ----------------------------------------------------------------------------

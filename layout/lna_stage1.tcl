@@ -64,6 +64,8 @@ set margin       0.90
 # 10, 4 fingers puts both centroids within 11 nm of the centre, and the row
 # maps onto itself when mirrored with p and n exchanged. 'side' is the gap
 # that carries the island's gate strap, so that no gap holds both halves.
+# The balance island is a dummy drawn as the replica's mirror image, with
+# its vb1 wiring, so that the outer p and n columns see the same metal.
 set columns {
     dummy     2  -
     replica   1  right
@@ -74,6 +76,8 @@ set columns {
     n        12  right
     p        10  right
     n         4  right
+    dummy     2  -
+    balance   1  left
     dummy     2  -
 }
 
@@ -100,12 +104,21 @@ set pairs {
     d   {{16.50 17.70} {18.90 20.10}}
 }
 
+# Metal4 risers of the RF pins, as distances from the centre: left of it
+# for the p half on its first band, right of it for the n half
+set risers {
+    g1  { 9.50 1.00 bottom}
+    s1  { 4.80 1.20 bottom}
+    d1  {12.45 1.00 top}
+}
+
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
 
 set device_names {
     dummy   {dummy_low    dummy_high}
+    balance {balance_low  balance_high}
     replica {mb1          mbc1}
     p       {mn1          mn3}
     n       {mn2          mn4}
@@ -130,7 +143,7 @@ foreach {role fingers side} $columns {
     set width [expr {$fingers * $pitch + $edge}]
     foreach y [list $row_low $row_high] row {low high} prefix [dict get $device_names $role] {
         set parameters [list w 1.5 l 0.13 nf $fingers guard 0 conn_gates 1 viagate 0]
-        if {$role ne "dummy"} {
+        if {$role ni {dummy balance}} {
             lappend parameters {*}[dict get $via_ends $row] diffcov 50 topc 0
         }
         set box [lna::device sg13_lv_nmos ${prefix}_$count [stage1::snap $x] $y $parameters]
@@ -145,10 +158,18 @@ foreach {role fingers side} $columns {
 set cell_width  [stage1::snap [expr {$x - $gap + $margin + $ring}]]
 set cell_height [lindex $top_band 1]
 set pair_left   [lindex [lindex $placed 3] 3]
-set pair_right  [expr {[lindex [lindex $placed end-1] 3] + [lindex [lindex $placed end-1] 4]}]
+set pair_right  [expr {[lindex [lindex $placed 8] 3] + [lindex [lindex $placed 8] 4]}]
 
-# centre of the gap between the two middle islands
+# centre of the gap between the two middle islands, which is also the
+# centre of the cell
 set centre [expr {[lindex [lindex $placed 6] 3] - $gap / 2}]
+if {abs(2 * $centre - $cell_width) > 0.001} {
+    error "stage 1 is not centred on its middle gap"
+}
+
+# every bus band spans the pair and its outer gate lines alike
+set band_left  [expr {$pair_left - 0.75}]
+set band_right [expr {$pair_right + 0.75}]
 
 # ----------------------------------------------------------------------------
 # Substrate ring and vss band
@@ -168,29 +189,36 @@ stage1::rect metal3 0 $low $cell_width $high
 # ----------------------------------------------------------------------------
 
 # Two buses on the bands first and second, from x1 to x2. The net that
-# starts on the first band steps over in metal3 just left of the centre;
-# the other one bridges over it in metal4.
+# starts on the first band steps over in metal3 at the centre, and the
+# other one bridges over it on a metal4 Z through the middle height. Both
+# nets end the same distance from the centre on either side.
 proc stage1::twist {first second x1 x2} {
-    set riser  0.30
-    set space  0.25
-    set step   [expr {$::centre - 0.15}]
-    set bridge [expr {$::centre + 0.40}]
+    set riser 0.30
+    set space 0.25
+    set step  0.15
+    set end   [expr {$::centre - $step - $space}]
+    set start [expr {$::centre + $step + $space}]
     lassign $first first_low first_high
     lassign $second second_low second_high
-    set low  [expr {min($first_low, $second_low)}]
-    set high [expr {max($first_high, $second_high)}]
+    set low    [expr {min($first_low, $second_low)}]
+    set high   [expr {max($first_high, $second_high)}]
+    set middle [expr {($low + $high) / 2}]
 
-    rect metal3 $x1 $first_low [expr {$step + $riser}] $first_high
-    rect metal3 $step $low [expr {$step + $riser}] $high
-    rect metal3 $step $second_low $x2 $second_high
+    rect metal3 $x1 $first_low [expr {$::centre + $step}] $first_high
+    rect metal3 [expr {$::centre - $step}] $low [expr {$::centre + $step}] $high
+    rect metal3 [expr {$::centre - $step}] $second_low $x2 $second_high
 
-    set end [expr {$step - $space}]
     rect metal3 $x1 $second_low $end $second_high
-    rect metal3 $bridge $first_low $x2 $first_high
-    rect metal4 [expr {$end - $riser}] $second_low [expr {$bridge + $riser}] $second_high
-    rect metal4 $bridge $low [expr {$bridge + $riser}] $high
+    rect metal3 $start $first_low $x2 $first_high
+    set second_mid [expr {($second_low + $second_high) / 2}]
+    set first_mid  [expr {($first_low + $first_high) / 2}]
+    rect metal4 [expr {$end - $riser}] [expr {min($second_low, $middle - 0.15)}] \
+                $end [expr {max($second_high, $middle + 0.15)}]
+    rect metal4 [expr {$end - $riser}] [expr {$middle - 0.15}] [expr {$start + $riser}] [expr {$middle + 0.15}]
+    rect metal4 $start [expr {min($first_low, $middle - 0.15)}] \
+                [expr {$start + $riser}] [expr {max($first_high, $middle + 0.15)}]
     via 3 [expr {$end - $riser}] [expr {$second_low + 0.06}] $end [expr {$second_high - 0.06}] 0 0
-    via 3 $bridge [expr {$first_low + 0.06}] [expr {$bridge + $riser}] [expr {$first_high - 0.06}] 0 0
+    via 3 $start [expr {$first_low + 0.06}] [expr {$start + $riser}] [expr {$first_high - 0.06}] 0 0
 }
 
 # Band that carries half p or n of a pair at x
@@ -202,12 +230,10 @@ proc stage1::band {pair half x} {
     return $second
 }
 
-foreach {pair x1 x2} [list g  0                          [expr {$pair_right + 1.0}] \
-                           s  0                          [expr {$pair_right + 1.0}] \
-                           x1 [expr {$pair_left - 0.5}]  [expr {$pair_right + 0.5}] \
-                           d  [expr {$pair_left - 0.5}]  $cell_width] {
-    stage1::twist {*}[dict get $pairs $pair] $x1 $x2
+foreach pair {g s x1 d} {
+    stage1::twist {*}[dict get $pairs $pair] $band_left $band_right
 }
+stage1::rect metal3 0 [lindex $vb1_bus 0] $cell_width [lindex $vb1_bus 1]
 stage1::rect metal5 0 [lindex $cas_strap 0] $cell_width [lindex $cas_strap 1]
 stage1::rect metal3 0 [lindex $vdd_strap 0] $cell_width [lindex $vdd_strap 1]
 
@@ -245,6 +271,12 @@ proc stage1::gap_line {x width side} {
     return [expr {$x + $width + ($::gap - 0.2) / 2}]
 }
 
+# Left edge of contact k of an island, and of its mirror image in the
+# island that mirrors this one
+proc stage1::contact {x k} {
+    return [expr {$x + 0.05 + $k * $::pitch}]
+}
+
 # ----------------------------------------------------------------------------
 # Lower row: pair, replica and dummies
 # ----------------------------------------------------------------------------
@@ -260,6 +292,23 @@ foreach column $placed {
             # gates, sources and drains on vss, tied down to the ring
             stage1::rect metal1 $x [lindex $vss_band 0] $right [expr {$row_low + 2.17}]
         }
+        balance {
+            stage1::rect metal1 $x [lindex $vss_band 0] $right [expr {$row_low + 2.17}]
+
+            # mirror of the rs1 pad, on vss
+            set left [stage1::contact $x 0]
+            stage1::rect metal2 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
+            stage1::rect metal3 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
+            stage1::rect via2 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
+            stage1::rect via3 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
+            set balance_riser $left
+
+            # mirror of the vb1 line, on vb1
+            set vb1_line [stage1::gap_line $x $width $side]
+            set jog [lindex [dict get $pairs d] 0]
+            stage1::rect metal2 $vb1_line [lindex $vb1_bus 0] [expr {$vb1_line + 0.2}] [lindex $jog 1]
+            stage1::drop $vb1_line $vb1_bus
+        }
         replica {
             # source onto Metal4, up to Md1 above the upper row
             set left [expr {$x + 0.05 + $pitch}]
@@ -273,7 +322,6 @@ foreach column $placed {
             set vb1_line [stage1::gap_line $x $width $side]
             set jog [lindex [dict get $pairs d] 0]
             stage1::rect metal2 $vb1_line [lindex $vb1_bus 0] [expr {$vb1_line + 0.2}] [lindex $jog 1]
-            stage1::rect metal3 0 [lindex $vb1_bus 0] [expr {$vb1_line + 0.5}] [lindex $vb1_bus 1]
             stage1::drop $vb1_line $vb1_bus
             stage1::gate_tap $vb1_line $low_gates [expr {$right - 0.15}]
         }
@@ -298,7 +346,7 @@ foreach column $placed {
 
     # drains of the pair and the replica straight up into their cascodes,
     # and each half's drains tied together across the row
-    if {$role ne "dummy"} {
+    if {$role in {p n replica}} {
         for {set k 0} {$k <= $fingers} {incr k 2} {
             set left [stage1::stripe $x $k [expr {$row_low + $stripe_high}] [expr {$row_high + $stripe_low}]]
             if {$role ne "replica"} {
@@ -322,6 +370,20 @@ foreach column $placed {
     switch $role {
         dummy {
             stage1::rect metal1 $x [expr {$row_high + 0.07}] $right $cell_height
+        }
+        balance {
+            stage1::rect metal1 $x [expr {$row_high + 0.07}] $right $cell_height
+
+            # mirrors of the vdd line and of the vb1 jog, with no contact
+            # to the island
+            set vdd_line [stage1::gap_line $x $width right]
+            stage1::rect metal2 $vdd_line [expr {$high_gates - 0.15}] [expr {$vdd_line + 0.2}] [lindex $vdd_strap 1]
+            stage1::drop $vdd_line $vdd_strap
+            set jog [lindex [dict get $pairs d] 0]
+            set left [stage1::contact $x 0]
+            set vb1_line [stage1::gap_line $x $width $side]
+            stage1::rect metal3 $vb1_line [lindex $jog 0] [expr {$left + 0.2}] [lindex $jog 1]
+            stage1::drop $vb1_line $jog
         }
         replica {
             # gate to vdd from a line in the left gap
@@ -386,6 +448,9 @@ stage1::rect metal2 [expr {$drain_x - 0.15}] $rise [expr {$drain_x + 0.15}] [exp
 stage1::rect metal3 [expr {$drain_x - 0.15}] $rise [expr {$drain_x + 0.15}] [expr {$rise + 0.6}]
 stage1::stack 1 4 [expr {$drain_x - 0.1}] [expr {$rise + 0.1}] [expr {$drain_x + 0.1}] [expr {$rise + 0.5}]
 
+# its mirror on the balance island, on vss
+stage1::rect metal4 [expr {$balance_riser - 0.05}] [expr {$row_low + 0.2}] [expr {$balance_riser + 0.25}] [expr {$rise + 0.6}]
+
 # source onto the tie of the dummy to the right
 set tie [lindex $placed 2 3]
 stage1::rect metal1 [expr {$source_x - 0.13}] [expr {$drain_y - 1.43}] $tie [expr {$drain_y + 1.43}]
@@ -400,16 +465,32 @@ stage1::stack 1 3 [expr {$gate_x - 0.1}] [expr {$strap + 0.2}] [expr {$gate_x + 
 # Ports
 # ----------------------------------------------------------------------------
 
-foreach name {g1p g1n s1p s1n} {
-    set band [stage1::band [string index $name 0] [string index $name 2] 0]
+# RF pins on Metal4 risers from the first band of each pair, the p half
+# left of the centre and the n half at the mirror position
+foreach {net spec} $risers {
+    lassign $spec distance width edge
+    set band [lindex [dict get $pairs [string index $net 0]] 0]
+    foreach {half side} {p -1 n 1} {
+        set x1 [expr {$centre + $side * $distance - $width / 2}]
+        set x2 [expr {$x1 + $width}]
+        stage1::via 3 $x1 [expr {[lindex $band 0] + 0.06}] $x2 [expr {[lindex $band 1] - 0.06}] 0 0
+        if {$edge eq "bottom"} {
+            stage1::rect metal4 $x1 0 $x2 [lindex $band 1]
+            lna::pin $net$half metal4 $x1 0 $x2 1.0
+        } else {
+            stage1::rect metal4 $x1 [lindex $band 0] $x2 $cell_height
+            lna::pin $net$half metal4 $x1 [expr {$cell_height - 1.0}] $x2 $cell_height
+        }
+    }
+}
+
+foreach {name band} [list vss $vss_band] {
     lna::pin $name metal3 0 [lindex $band 0] 1.0 [lindex $band 1]
 }
-foreach {name band} [list vb1 $vb1_bus vss $vss_band] {
-    lna::pin $name metal3 0 [lindex $band 0] 1.0 [lindex $band 1]
-}
-foreach name {d1p d1n} {
-    set band [stage1::band d [string index $name 2] $cell_width]
-    lna::pin $name metal3 [expr {$cell_width - 1.0}] [lindex $band 0] $cell_width [lindex $band 1]
-}
+
+# vb1 enters on the centre line from below, where it is its own mirror image
+stage1::via 3 [expr {$centre - 0.2}] [expr {[lindex $vb1_bus 0] + 0.06}] [expr {$centre + 0.2}] [expr {[lindex $vb1_bus 1] - 0.06}] 0 0
+stage1::rect metal4 [expr {$centre - 0.2}] 0 [expr {$centre + 0.2}] [lindex $vb1_bus 1]
+lna::pin vb1 metal4 [expr {$centre - 0.2}] 0 [expr {$centre + 0.2}] 0.6
 lna::pin vdd metal3 [expr {$cell_width - 1.0}] [lindex $vdd_strap 0] $cell_width [lindex $vdd_strap 1]
 lna::pin cas metal5 [expr {$cell_width - 1.0}] [lindex $cas_strap 0] $cell_width [lindex $cas_strap 1]

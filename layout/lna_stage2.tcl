@@ -231,7 +231,11 @@ set plate_top [stage2::snap [expr {$cascode_gate - 0.1}]]
 stage2::rect metal1 $core_left $cas_bottom $core_right [expr {$cascode_gate + 0.08}]
 stage2::stack 1 3 [expr {$core_left + 0.06}] [expr {$cas_bottom + 0.06}] \
     [expr {$core_right - 0.06}] [expr {$plate_top - 0.06}]
-stage2::rect metal3 $core_right $cas_bottom [expr {$ring_right + 0.3}] $plate_top
+
+# cas leaves on the centre line, between the two cascodes and the two
+# output buses, so that both halves see it alike
+stage2::stack 3 4 [expr {$xc - 0.1}] [expr {$cas_bottom + 0.1}] [expr {$xc + 0.1}] [expr {$plate_top - 0.1}]
+stage2::rect metal4 [expr {$xc - 0.16}] $cas_bottom [expr {$xc + 0.16}] [expr {$ring_top + 0.3}]
 
 # drains up, sources down on Metal4
 foreach first [list 0 $right_cascode] {
@@ -355,7 +359,7 @@ foreach {name side} {outp -1 outn 1} {
 stage2::rect metal4 [expr {$vb2_x - 0.16}] $ring_bottom [expr {$vb2_x + 0.16}] [expr {$ring_bottom - 0.3}]
 lna::pin vb2 metal4 [expr {$vb2_x - 0.16}] [expr {$ring_bottom - 0.3}] [expr {$vb2_x + 0.16}] $ring_bottom
 
-lna::pin cas metal3 $ring_right $cas_bottom [expr {$ring_right + 0.3}] $plate_top
+lna::pin cas metal4 [expr {$xc - 0.16}] $ring_top [expr {$xc + 0.16}] [expr {$ring_top + 0.3}]
 lna::pin vdd metal3 [expr {$ring_left - 0.3}] [expr {$gate_y - 0.31}] $ring_left [expr {$gate_y + 0.06}]
 lna::pin vss metal3 [expr {$ring_left + 0.04}] [expr {$ring_bottom + 0.04}] \
     [expr {$ring_right - 0.04}] [expr {$ring_bottom + $band - 0.04}]

@@ -29,7 +29,7 @@ The top cell lna is the macro lna_core with the coils. The macro holds the cells
 
 | Cell | Contents | View | Area |
 |---|---|---|---|
-| lna_core | The cells below and every route between them | drawn, extracted | 159.2 x 148.0 um, 23562 um² |
+| lna_core | The cells below and every route between them | drawn, extracted | 161.2 x 148.0 um, 23858 um² |
 | lna_ladder | Ladder capacitors C01, C12, C2 (cap_cmim) and the Rb1 feed (rppd) | in lna_core | |
 | lna_stage1 | Mn1/Mn2 in common centroid with dummies, Mn3/Mn4, replica with its triode degeneration Md1 | drawn cell in lna_core | 45.2 x 23.8 um, 1073 um² |
 | lna_coupling | Coupling caps Cc, Rb2 and the two 2.1 pF bias bypass caps | in lna_core | |
@@ -215,12 +215,12 @@ The top cell keeps the order `.subckt lna rfp rfn outp outn vctrl trim3 trim2 tr
 
 ### 4.1 Placing the macro
 
-An integrator places lna_core and draws the coils beside it. `make layout` writes its GDS (build/layout/lna_core.gds) and its LEF abstract (build/layout/lna_core.lef), and symbols/lna.sym is the xschem symbol of the top cell lna, with its pins in the order above. The macro is 159.2 x 148.0 um (23562 um²). Its pins are listed below, in um from the lower-left corner of its outline, from layout/pins.py on the GDS of commit 78f83f5 (2026-12-23), which the tank retune and the redrawn stage 2 and DAC left where they were; the datasheet's pin table (section 8) holds the same with the drawn cells'.
+An integrator places lna_core and draws the coils beside it. `make layout` writes its GDS (build/layout/lna_core.gds) and its LEF abstract (build/layout/lna_core.lef), and symbols/lna.sym is the xschem symbol of the top cell lna, with its pins in the order above. The macro is 161.2 x 148.0 um (23858 um²), and its RF half is an exact mirror image about the vertical line 38 um from its left edge. Its pins are listed below, in um from the lower-left corner of its outline, from layout/pins.py on the GDS of the mirrored floor plan. The datasheet's pin table (section 8) is written by `make datasheet` and also holds the drawn cells' pins.
 
 | Edge | Pins (layer, x, y) |
 |---|---|
-| Bottom | n1p (Metal5, 5.50, 1.00), rfp (Metal5, 14.10, 1.00), g1p (Metal5, 28.50, 1.00), s1p (Metal5, 33.20, 1.00), s1n (Metal5, 42.80, 1.00), g1n (Metal5, 47.50, 1.00), rfn (Metal5, 61.90, 1.00), n1n (Metal5, 70.50, 1.00), iref (Metal4, 84.51, 0.20), trim3 to trim0 (Metal4, 129.91 to 147.91 in 6 um steps, 0.20), vss (Metal2, 1.00, 0.80) |
-| Top | vdd (Metal3, 5.00, 147.00), d1p (Metal5, 18.50, 147.00), outp (Metal5, 35.45, 147.00), outn (Metal5, 40.55, 147.00), d1n (Metal5, 57.50, 147.00), vctrl (Metal4, 107.01, 147.70) |
+| Bottom | n1p (Metal5, 5.50, 1.00), rfp (Metal5, 14.10, 1.00), g1p (Metal5, 28.50, 1.00), s1p (Metal5, 33.20, 1.00), s1n (Metal5, 42.80, 1.00), g1n (Metal5, 47.50, 1.00), rfn (Metal5, 61.90, 1.00), n1n (Metal5, 70.50, 1.00), iref (Metal4, 86.51, 0.20), trim3 to trim0 (Metal4, 131.91 to 149.91 in 6 um steps, 0.20), vss (Metal2, 1.00, 0.80) |
+| Top | vdd (Metal3, 5.00, 147.00), d1p (Metal5, 18.50, 147.00), outp (Metal5, 35.45, 147.00), outn (Metal5, 40.55, 147.00), d1n (Metal5, 57.50, 147.00), vctrl (Metal4, 109.01, 147.70) |
 
 The coil terminals n1p, n1n, g1p, g1n, s1p, s1n, d1p, d1n, outp and outn are pins of the macro beside the ports of the top cell.
 
