@@ -1063,21 +1063,32 @@ benches/model_*.sp). The blocks and what each gives are listed below.
      - dac1 and dac2 weights, iref_r, iref_i
    * - Stage 1
      - Gates driven at V(vb1) ± v/2, sources on the degeneration, drains
-       into lna_load1 and stage 2. .ac at the code and at five currents, and
-       a 7.9 GHz drive in 15 steps of 1 ns for compression
+       into lna_load1 and stage 2, which drives lna_load2 and 50 fF a side.
+       .ac at the code and at five currents, and a 7.9 GHz drive in 15
+       steps of 1 ns for compression
      - stage1_gm, stage1_p, stage1_isat, ratio1, tank 1
    * - Stage 2
      - Gates driven at V(vb2) ± v/2, drains into lna_load2 and 50 fF a
        side, with the same runs as stage 1
      - stage2_gm, stage2_p, stage2_isat, ratio2, tank 2
    * - Ladder
-     - lna_match from 100 ohm into biased stage 1, whose drains feed
-       lna_load1 and stage 2. .ac from 6 to 10 GHz
+     - The ladder and its coils from 100 ohm into biased stage 1, whose
+       drains feed lna_load1 and stage 2 with its own load as above. .ac
+       from 6 to 10 GHz
      - both ladder biquads
    * - Turn-on
      - The core at the picked code with no tone, a 100 ps Vctrl edge,
        .tran at 10 ps
      - sw_tau, on1_tau, on2_tau, the kicks, sup_off
+
+Every block run also holds the macro's wiring on the RF nets (rf, n1, g1,
+s1, d1, g2 and out of both halves). The bench reads it from the extraction
+of lna_core that signoff hands it, less what the extracted stage cells
+already hold between the same nets. A remainder between two RF nets stays
+between them, and one to any other net is taken to vss. The bench prints
+the wiring of each net (wiring_d1p_ff and the others). Stage 2's input
+admittance depends on what its outputs drive, so the stage 1 and ladder
+runs give stage 2 its tank and the detector load.
 
 The fits (goslna/fit.py) are least squares, and each refuses input that it
 cannot fit. The tank's f0 and Q come from the stage's voltage gain over the
@@ -1171,15 +1182,12 @@ is not a row. The model leaves out noise, S11, the common mode, the supply
 rejection and any effect of vdd on its parameters, which are measured at
 the corner's own supply.
 
-The block runs that set the parameters take the ladder and the tanks as
-their schematic passive groups with the coils, without the routing of the
-macro, while the transistors of row model are the macro's extraction. The
-model's gain lies 0.16 to 0.39 dB from the transistors' on the macro
-(signoff run of 2026-12-23 at commit 78f83f5), against 0.48 to 0.56 dB before the tanks were
-retuned on the macro, and 0.03 to 0.07 dB on the core before the macro,
-whose schematic leaves carried estimated wire loads. The stage currents
-follow the DAC current through the copy ratio's power law, whose exponent
-the DAC block fits over the 16 codes (ratio1_q and ratio2_q).
+The project holds the model within 0.2 dB of the transistors at 7.9 GHz
+(row model_centre) and within 0.5 dB over 7.2 to 8.5 GHz (row model_band,
+the largest difference over the 131 points of the gain bench's grid, from
+one .ac of each at the picked code). The stage currents follow the DAC
+current through the copy ratio's power law, whose exponent the DAC block
+fits over the 16 codes (ratio1_q and ratio2_q).
 
 10 Records on the model
 =======================
@@ -1241,9 +1249,9 @@ tests, and runs ``signoff run`` on every configuration below.
      - models
      - Every row of the specification and the project's rows, the whole LNA
        on the extraction of the macro lna_core at four corners with the trim search logic acting in the function
-       rows, the trim rows with 8 mismatch samples, the model against the
-       transistors, the logic's own bench, reset test and flow, and three
-       planted faults
+       rows, the trim rows with 8 mismatch samples, the outputs' balance,
+       the model against the transistors at 7.9 GHz and over the band, the
+       logic's own bench, reset test and flow, and three planted faults
    * - signoff/lna_core.toml
      - analog
      - DRC, LVS, extraction and LEF abstract of the macro, and its 7.9 GHz

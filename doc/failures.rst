@@ -590,3 +590,64 @@ signoff runs of the four cells' configurations and of lna_core on
   the mirror.
 * The new devices' first contacts left Metal1 notches of 0.16 um (M1.b)
   and a Metal2 landing of 0.135 um² against 0.144 um² (M2.d).
+
+7 Design failures of the balance and the model
+==============================================
+
+Each failure below was met while the macro was made a mirror image and the
+model was given its wiring, from the balance bench (signoff sim of the gain
+bench) and the model bench on 2026-12-23.
+
+7.1 Macro out of balance
+========================
+
+On the macro of commit 4164eca, two 50 ohm sources of equal EMF gave
+outputs that differed by 0.22 to 0.23 dB and 3.1 to 3.2 degrees over the
+band, and a common-mode input reached the differential output only 41.5 to
+42.0 dB under the differential gain, at the four corners. The schematic is
+balanced. To find the nets that mattered, each capacitance of the macro's
+extraction was replaced by the mean of itself and its mirror image, for
+one group of nets at a time, and the balance bench was rerun at tt.
+
+==================  ==============  =============  ================
+Nets made mirrored  Amplitude (dB)  Phase (deg)    Rejection (dB)
+==================  ==============  =============  ================
+none                0.216           3.13           42.0
+rf and n1           0.215           3.11           42.4
+g1 and s1           0.177           3.05           43.2
+d1                  0.037           0.17           53.0
+g2                  0.214           2.99           42.3
+out                 0.217           3.09           42.1
+every net           0.000           0.00           250
+==================  ==============  =============  ================
+
+The devices themselves were balanced, and d1 held almost all of the rest.
+Stage 1 lay turned by 270 degrees, so its p and n halves alternated along
+the axis and its pins left it at positions that are no mirror images. The
+d1n route crossed the axis on TopMetal2 and carried 2.1 fF more than d1p
+(1.9 fF of it to vss), which detuned one half of tank 1. Stage 1 now lies
+across the axis with its row horizontal, brings each half's pins out on
+Metal4 risers at mirrored positions, and carries a dummy island opposite
+its replica. Every RF device and route of the p half is drawn as the mirror
+of the n half, and the bias nets run on the axis or alike on both sides.
+The largest difference of a mirrored pair of capacitances fell from
+1.87 fF to 0.098 fF, and the bench gave 0.0029 dB, 0.020 degrees and
+85.5 dB at tt (commit 5c36dbf).
+
+7.2 Model without the macro's wiring
+====================================
+
+The model's block runs combined the extracted stage cells with the passive
+groups as schematics, so they missed the macro's wiring on the ladder's and
+tanks' nets. At the picked code the model lay 0.27 dB (tt) and 0.16 dB
+(ss_hot) from the transistors at 7.9 GHz, and -1.20 to +1.57 dB and -1.28
+to +1.67 dB over 7.2 to 8.5 GHz, with its band high. The block runs now
+include the macro's wiring, read at run time from the extraction of lna_core
+less what the extracted stage cells hold. With it the tt band error fell to
+-0.04 to +0.20 dB, still high at 8.5 GHz. Each block was then compared with
+the same ratio inside the whole LNA, which placed the rest in tank 1: stage
+2's input admittance depends on what its outputs drive, and the stage 1 and
+ladder benches had stage 2's outputs tied to vdd. With stage 2 driving its
+own tank and the detector load there, the model lay within 0.01 dB of the
+transistors at 7.9 GHz and within 0.05 dB over the band at the four
+corners (model bench, commit 1a7007f and its merge).

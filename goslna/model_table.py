@@ -7,8 +7,9 @@ from pathlib import Path
 
 from . import spice, vamodel
 from .plots import CORNERS
-FIGURES = ("picked_code", "gain_db", "gain_transistor_db", "error_db", "step_max_db",
-           "settle_ns", "settle_transistor_ns")
+
+FIGURES = ("picked_code", "gain_db", "gain_transistor_db", "error_db", "band_error_db",
+           "band_error_ghz", "step_max_db", "settle_ns", "settle_transistor_ns")
 
 # the transistors' settling is the settle bench's, at the same picked code
 TRANSISTOR_SETTLE = ("settle", "settle_ns", "settle_transistor_ns")
