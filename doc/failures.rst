@@ -651,3 +651,21 @@ ladder benches had stage 2's outputs tied to vdd. With stage 2 driving its
 own tank and the detector load there, the model lay within 0.01 dB of the
 transistors at 7.9 GHz and within 0.05 dB over the band at the four
 corners (model bench, commit 1a7007f and its merge).
+
+7.3 Balance island in stage 2, not taken
+========================================
+
+Stage 2's replica, with its degeneration and ring, sits at the left end of
+the cell only, so the cell's outline reached 19.2 um left of the axis and
+12.8 um right of it. Its largest mirrored pair of capacitances was 0.087 fF
+(x2 to vss). A dummy copy of the replica region at the right end, tied to
+vss, with the ring widened to match, made the cell's device layers an exact
+mirror and its outline 38.3 by 13.2 um. The cell's largest pair fell only
+to 0.067 fF, and the macro's rose from 0.098 to 0.163 fF (d1 to vss),
+because each coupling of the replica's nets (vb2, rd2, rs2) reappears on
+the other side as one to vss. The balance bench at tt gave 0.0025 dB,
+0.039 degrees and 81.2 dB with it, against 0.0029 dB, 0.020 degrees and
+85.5 dB without it, both far inside the project's limits. The island cost
+86 um² and gained nothing measurable, so stage 2 keeps its replica at one
+end. Its pair row mirrors onto itself with p and n exchanged, so every RF
+device of the macro still has its mirror image.

@@ -277,6 +277,25 @@ proc stage1::contact {x k} {
     return [expr {$x + 0.05 + $k * $::pitch}]
 }
 
+# Replica source pad at a contact, from Metal2 up to Metal4
+proc stage1::source_pad {left} {
+    set low [expr {$::row_low + 0.2}]
+    set high [expr {$::row_low + 0.75}]
+    rect metal2 [expr {$left - 0.05}] $low [expr {$left + 0.25}] $high
+    rect metal3 [expr {$left - 0.05}] $low [expr {$left + 0.25}] $high
+    rect via2 $left [expr {$::row_low + 0.3}] [expr {$left + 0.2}] [expr {$::row_low + 0.65}]
+    rect via3 $left [expr {$::row_low + 0.3}] [expr {$left + 0.2}] [expr {$::row_low + 0.65}]
+}
+
+# Metal2 vb1 line in an island's gap, from the vb1 bus up to the drain jog
+proc stage1::vb1_line {x width side} {
+    set line [gap_line $x $width $side]
+    set jog [lindex [dict get $::pairs d] 0]
+    rect metal2 $line [lindex $::vb1_bus 0] [expr {$line + 0.2}] [lindex $jog 1]
+    drop $line $::vb1_bus
+    return $line
+}
+
 # ----------------------------------------------------------------------------
 # Lower row: pair, replica and dummies
 # ----------------------------------------------------------------------------
@@ -296,33 +315,19 @@ foreach column $placed {
             stage1::rect metal1 $x [lindex $vss_band 0] $right [expr {$row_low + 2.17}]
 
             # mirror of the rs1 pad, on vss
-            set left [stage1::contact $x 0]
-            stage1::rect metal2 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
-            stage1::rect metal3 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
-            stage1::rect via2 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
-            stage1::rect via3 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
-            set balance_riser $left
+            set balance_riser [stage1::contact $x 0]
+            stage1::source_pad $balance_riser
 
             # mirror of the vb1 line, on vb1
-            set vb1_line [stage1::gap_line $x $width $side]
-            set jog [lindex [dict get $pairs d] 0]
-            stage1::rect metal2 $vb1_line [lindex $vb1_bus 0] [expr {$vb1_line + 0.2}] [lindex $jog 1]
-            stage1::drop $vb1_line $vb1_bus
+            stage1::vb1_line $x $width $side
         }
         replica {
             # source onto Metal4, up to Md1 above the upper row
-            set left [expr {$x + 0.05 + $pitch}]
-            stage1::rect metal2 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
-            stage1::rect metal3 [expr {$left - 0.05}] [expr {$row_low + 0.2}] [expr {$left + 0.25}] [expr {$row_low + 0.75}]
-            stage1::rect via2 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
-            stage1::rect via3 $left [expr {$row_low + 0.3}] [expr {$left + 0.2}] [expr {$row_low + 0.65}]
-            set rs1_riser $left
+            set rs1_riser [expr {$x + 0.05 + $pitch}]
+            stage1::source_pad $rs1_riser
 
             # vb1 line from the upper jog down to the vb1 bus
-            set vb1_line [stage1::gap_line $x $width $side]
-            set jog [lindex [dict get $pairs d] 0]
-            stage1::rect metal2 $vb1_line [lindex $vb1_bus 0] [expr {$vb1_line + 0.2}] [lindex $jog 1]
-            stage1::drop $vb1_line $vb1_bus
+            set vb1_line [stage1::vb1_line $x $width $side]
             stage1::gate_tap $vb1_line $low_gates [expr {$right - 0.15}]
         }
         p -

@@ -31,7 +31,7 @@ The top cell lna is the macro lna_core with the coils. The macro holds the cells
 |---|---|---|---|
 | lna_core | The cells below and every route between them | drawn, extracted | 161.2 x 148.0 um, 23858 um² |
 | lna_ladder | Ladder capacitors C01, C12, C2 (cap_cmim) and the Rb1 feed (rppd) | in lna_core | |
-| lna_stage1 | Mn1/Mn2 in common centroid with dummies, Mn3/Mn4, replica with its triode degeneration Md1 | drawn cell in lna_core | 45.2 x 23.8 um, 1073 um² |
+| lna_stage1 | Mn1/Mn2 in common centroid with dummies, Mn3/Mn4, replica with its triode degeneration Md1, and a dummy island opposite the replica | drawn cell in lna_core | 49.3 x 23.8 um, 1171 um² |
 | lna_coupling | Coupling caps Cc, Rb2 and the two 2.1 pF bias bypass caps | in lna_core | |
 | lna_stage2 | Mn5/Mn6 in common centroid with dummies, Mn7/Mn8, two-finger replica with its triode degeneration Md2 | drawn cell in lna_core | 31.8 x 13.2 um, 419 um² |
 | lna_loading | rppd and triode PMOS output loading | in lna_core | |
