@@ -115,3 +115,30 @@ the highest 12, so every corner keeps three codes of reach at both ends.
 The largest step is 0.92 dB, in one of the four swept samples at ss_hot,
 0.08 dB inside the row trim_step, where the 16-code sweep of the same
 corner without mismatch gives 0.88 dB.
+
+1.7 On the mirrored macro
+=========================
+
+make mc was run again on 2026-12-23 (commit 8b1914e, whose layout is that
+of commit 050ced2), after the macro was redrawn as a mirror image about its
+axis with stage 1 across it (Design failures, section 7.1). Every sample
+met every row, and the target ended without a miss. The table below gives
+the spread over the samples at each corner.
+
+=========  ============  ==================  ================  =================  ==============
+Corner     Picked code   Offset (dB)         Untrimmed σ (dB)  Largest step (dB)  Range (dB)
+=========  ============  ==================  ================  =================  ==============
+tt         5 to 9        -0.26 to +0.28      0.59              0.87 to 0.94       8.51 to 9.22
+ss_hot     3 to 6        -0.29 to +0.26      0.45              0.87 to 0.95       7.30 to 8.26
+ss_cold    2 to 6        -0.31 to +0.30      0.57              0.82 to 0.91       7.48 to 8.39
+ff_cold    7 to 12       -0.23 to +0.21      0.63              0.79 to 0.85       7.95 to 8.58
+=========  ============  ==================  ================  =================  ==============
+
+The lowest pick is code 2 (ss_cold, sample 7) and the highest 12, so every
+corner keeps two codes of reach at both ends. The gain at code 6 before
+trim spans 25.61 to 30.79 dB over the 160 samples. The untrimmed σ reads
+0.45 to 0.63 dB against 0.37 to 0.52 dB in section 1.6. The devices are
+the same, but the extraction of the new layout numbers them anew, so each
+seed draws another set of mismatches, and an estimate of σ from 40 samples
+has a spread of about 11% of its own. The largest step under mismatch is
+0.95 dB, in one of the four swept samples at ss_hot.

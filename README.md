@@ -25,7 +25,7 @@ The 100 ohm port feeds a second-order 0.5 dB Chebyshev ladder whose resonators a
 
 The trim search is a synthesised block placed beside the macro. It trims the LNA on the chip in the receiver's own duty cycle, one bit for each calibration burst, and takes the pulse detector's decision against a threshold at 28.95 dB as its comparator (datasheet, section 7.2).
 
-The top cell lna is the macro lna_core with the coils. The macro holds the cells below, and every whole-LNA row simulates its extraction (capacitance only). The four drawn cells also have their own configurations, and the passive groups and the blocks with their coils (lna_match, lna_load1, lna_load2) stay schematic subcircuits, so that the model's block benches can name them.
+The top cell lna is the macro lna_core with the coils. The macro holds the cells below, and every whole-LNA row simulates its extraction (capacitance only). The four drawn cells also have their own configurations, and the passive groups and the blocks with their coils (lna_match, lna_load1, lna_load2) stay schematic subcircuits, which name the blocks of the diagram. The model's block benches use lna_load1 and lna_load2, and place the ladder and its coils apart, so that the macro's extracted wiring reaches every RF net.
 
 | Cell | Contents | View | Area |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The top cell lna is the macro lna_core with the coils. The macro holds the cells
 | lna_trim_dac | Reference, NMOS mirror, 62 mirror units in common centroid with dummies, bit switches | drawn cell in lna_core | 72.8 x 84.9 um, 6183 um² |
 | lna_ladder_coils, lna_tank1_coils, lna_tank2_coils | Ladder, degeneration and load coils (Q 15 and Q 10 models) | lumped, outside the macro | |
 
-The macro is shown below, written by `make layout-plot` (layout/plot.py) from the GDS that `make layout` builds. The RF routes run on TopMetal1 and TopMetal2, mirrored about the axis of the two stages, with the ladder at the bottom edge, the tanks' pins at the top edge and the bias and trim DAC on the right.
+The macro is shown below, written by `make layout-plot` (layout/plot.py) from the GDS that `make layout` builds. Its RF half is an exact mirror image about the axis of the two stages, whose rows lie across it, with the RF routes on TopMetal1 and TopMetal2, the ladder at the bottom edge, the tanks' pins at the top edge and the bias and trim DAC on the right. The bias nets reach the RF half along the axis or on runs drawn alike on both sides.
 
 ![The drawn macro lna_core](doc/layout.png)
 
@@ -47,36 +47,36 @@ The macro is shown below, written by `make layout-plot` (layout/plot.py) from th
 
 ### 2.1 Specification rows
 
-The figures below come from the signoff run of signoff/lna.toml on 2026-12-23 at commit 78f83f5, on the working tree of that commit, and from the cells' own signoff runs of the same day. Every configuration ended in SIGNOFF PASS. The clean-clone CI run of this landing (commit 82fa749, section 3) gave the same figures. Every whole-LNA row simulates the extraction of the macro lna_core with the lumped coils. Each row of the LNA gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, with 8 fixed-seed mismatch samples on the trim rows. The function rows are taken at the code that the trim search logic picks in closed loop on the extracted macro, and the other rows at the code that the Python trim search picks. The rows of the logic come from its RTL, once, with no corner bearing on them.
+The figures below come from the signoff run of signoff/lna.toml on 2026-12-23 at commit 050ced2, on the working tree of that commit, and from the cells' own signoff runs of the same day. Every configuration ended in SIGNOFF PASS. CLEAN_CLONE_SENTENCE Every whole-LNA row simulates the extraction of the macro lna_core with the lumped coils. Each row of the LNA gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, with 8 fixed-seed mismatch samples on the trim rows. The function rows are taken at the code that the trim search logic picks in closed loop on the extracted macro, and the other rows at the code that the Python trim search picks. The rows of the logic come from its RTL, once, with no corner bearing on them.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | gain | gain.gain_min_db, lowest gain 7.2 to 8.5 GHz | at least 24 dB | 27.33 dB | ff_cold | extracted macro, signoff run 2026-12-23 |
-| noise | noise.nf_max_db, highest NF in the band | at most 8 dB | 4.73 dB | ss_hot | extracted macro, signoff run 2026-12-23 |
-| match | match.s11_max_db, highest S11 in the band | at most -6 dB | -13.32 dB | ss_cold | extracted macro, signoff run 2026-12-23 |
-| settling | settle.settle_ns, envelope within 10% after the Vctrl edge | at most 5 ns | 1.15 ns | ff_cold | extracted macro, signoff run 2026-12-23 |
-| power | power.average_uw, 3% duty at 1 Mbps | at most 400 uW | 297.8 uW | tt | extracted macro, signoff run 2026-12-23 |
-| trim | trim.offset_db, 7.9 GHz gain after trim less 28.5 dB | -1 to +1 dB | -0.31 dB | ss_cold sample 6 | extracted macro, signoff run 2026-12-23 |
-| trim_step | trim.step_max_db, largest step between codes | at most 1 dB | 0.88 dB | ss_hot | extracted macro, signoff run 2026-12-23 |
-| model | model.error_db, model against transistors at 7.9 GHz | at most 1.5 dB | 0.39 dB | ff_cold | model and extracted macro, signoff run 2026-12-23 |
-| function_typical | function.gain_db, pulse gain after the logic's search | at least 24 dB | 28.36 dB | tt | extracted macro and RTL, signoff run 2026-12-23 |
-| function | function.gain_db, pulse gain after the logic's search | at least 24 dB | 28.26 dB | ss_cold | extracted macro and RTL, signoff run 2026-12-23 |
+| noise | noise.nf_max_db, highest NF in the band | at most 8 dB | 4.72 dB | ss_hot | extracted macro, signoff run 2026-12-23 |
+| match | match.s11_max_db, highest S11 in the band | at most -6 dB | -12.65 dB | ss_cold | extracted macro, signoff run 2026-12-23 |
+| settling | settle.settle_ns, envelope within 10% after the Vctrl edge | at most 5 ns | 1.14 ns | ff_cold | extracted macro, signoff run 2026-12-23 |
+| power | power.average_uw, 3% duty at 1 Mbps | at most 400 uW | 297.9 uW | tt | extracted macro, signoff run 2026-12-23 |
+| trim | trim.offset_db, 7.9 GHz gain after trim less 28.5 dB | -1 to +1 dB | -0.29 dB | ss_hot sample 7 | extracted macro, signoff run 2026-12-23 |
+| trim_step | trim.step_max_db, largest step between codes | at most 1 dB | 0.89 dB | ss_hot | extracted macro, signoff run 2026-12-23 |
+| model | model.error_db, model against transistors at 7.9 GHz | at most 1.5 dB | 0.009 dB | ff_cold | model and extracted macro, signoff run 2026-12-23 |
+| function_typical | function.gain_db, pulse gain after the logic's search | at least 24 dB | 28.38 dB | tt | extracted macro and RTL, signoff run 2026-12-23 |
+| function | function.gain_db, pulse gain after the logic's search | at least 24 dB | 28.27 dB | ss_cold | extracted macro and RTL, signoff run 2026-12-23 |
 | search_bench | search_logic.failures, 13 cases around the model | at most 0 | 0 | no corner | RTL and model, signoff run 2026-12-23 |
 | search_reset | search_reset.unknown_outputs, Icarus reset test | at most 0 | 0 | no corner | RTL, signoff run 2026-12-23 |
 | search_routed | search_flow.violations, detailed-route DRC and antennas | at most 0 | 0 | no corner | routed RTL, signoff run 2026-12-23 |
-| search_setup_slow | search_flow.setup_slack_slow_ns, 100 MHz, 5% derate | at least 0 ns | 4.297 ns | slow Liberty | routed RTL, signoff run 2026-12-23 |
+| search_setup_slow | search_flow.setup_slack_slow_ns, 100 MHz, 5% derate | at least 0 ns | 4.296 ns | slow Liberty | routed RTL, signoff run 2026-12-23 |
 | search_setup_fast | search_flow.setup_slack_fast_ns | at least 0 ns | 4.707 ns | fast Liberty | routed RTL, signoff run 2026-12-23 |
 | search_hold_slow | search_flow.hold_slack_slow_ns | at least 0 ns | 0.354 ns | slow Liberty | routed RTL, signoff run 2026-12-23 |
 | search_hold_fast | search_flow.hold_slack_fast_ns | at least 0 ns | 0.118 ns | fast Liberty | routed RTL, signoff run 2026-12-23 |
-| untrimmed (reported) | trim.untrimmed_db, gain at code 6 before trim | none | 26.05 to 30.33 dB | all corners and samples | extracted macro, signoff run 2026-12-23 |
-| match_stretch | match.s11_max_db | at most -8.5 dB | -13.32 dB | ss_cold | extracted macro, signoff run 2026-12-23 |
-| noise_stretch | noise.nf_max_db | at most 6.5 dB | 4.73 dB | ss_hot | extracted macro, signoff run 2026-12-23 |
+| untrimmed (reported) | trim.untrimmed_db, gain at code 6 before trim | none | 25.63 to 30.65 dB | all corners and samples | extracted macro, signoff run 2026-12-23 |
+| match_stretch | match.s11_max_db | at most -8.5 dB | -12.65 dB | ss_cold | extracted macro, signoff run 2026-12-23 |
+| noise_stretch | noise.nf_max_db | at most 6.5 dB | 4.72 dB | ss_hot | extracted macro, signoff run 2026-12-23 |
 
-The Python trim search picks code 7 at tt, 5 at ss_hot, 4 at ss_cold and 9 at ff_cold, and codes 3 to 11 over the mismatch samples. The logic picks 7, 5, 4 and 10, the Python reference by its own rule at every corner, and the pulse gain at its code is 28.26 to 28.69 dB. The LNA draws 4.54 mA when on and 112.5 uA when off at tt. The model's gain lies 0.16 to 0.39 dB from the transistors' at the picked code, and it settles in 0.31 to 1.52 ns against 0.72 to 1.15 ns for the transistors. The full tables are in the datasheet, section 4.
+The Python trim search picks code 7 at tt, 5 at ss_hot, 4 at ss_cold and 9 at ff_cold, and codes 2 to 12 over the mismatch samples. The logic picks 7, 5, 4 and 10, the Python reference by its own rule at every corner, and the pulse gain at its code is 28.27 to 28.70 dB. The LNA draws 4.54 mA when on and 112.5 uA when off at tt. The model's gain lies within 0.01 dB of the transistors' at 7.9 GHz and within 0.05 dB over the band at the picked code, and it settles in 0.35 to 1.55 ns against 0.43 to 1.14 ns for the transistors. The full tables are in the datasheet, section 4.
 
 ### 2.2 Project rows
 
-The project adds the rows below to the same configuration (signoff run 2026-12-23, extracted macro). The trim margins keep two codes of reach at both ends, at the corners with 8 mismatch samples and at the crossings of the specification's ranges without mismatch, the two crossings whose rppd and cap_cmim corners differ included.
+The project adds the rows below to the same configuration (signoff run 2026-12-23 at commit 050ced2, extracted macro). The trim margins keep two codes of reach at both ends, at the corners with 8 mismatch samples and at the crossings of the specification's ranges without mismatch, the two crossings whose rppd and cap_cmim corners differ included.
 
 | Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
@@ -84,16 +84,21 @@ The project adds the rows below to the same configuration (signoff run 2026-12-2
 | stability_cm | stability.mu_cm_min, common-mode two-port | at least 1 | 1.00001 at 0.1 GHz | all corners |
 | (printed) | stability.mu_dm_gain_min, where the differential gain is above 0 dB | none | 1.174 at 9.4 GHz | ss_hot |
 | (printed) | stability.mu_cm_gain_min, the same frequencies | none | 1.057 at 9.4 GHz | ss_hot |
-| settling_cm_open | settle_open.settle_ns, source common mode open | at most 5 ns | 1.15 ns | ff_cold |
-| trim_margin | trim.picked_code, 8 samples | 2 to 13 | 3 to 11 | ss_cold sample 2 lowest |
+| settling_cm_open | settle_open.settle_ns, source common mode open | at most 5 ns | 1.14 ns | ff_cold |
+| trim_margin | trim.picked_code, 8 samples | 2 to 13 | 2 to 12 | ss_cold sample 7 lowest |
 | trim_margin_ff_hot | trim.picked_code, ff at 1.08 V and 85 C | 2 to 13 | 9 | |
 | trim_margin_ss_bcs | trim.picked_code, ss with rppd and cap_cmim at bcs | 2 to 13 | 8 | |
 | trim_margin_ff_wcs | trim.picked_code, ff with rppd and cap_cmim at wcs | 2 to 13 | 7 | |
 | trim_margin_ss_mixed | trim.picked_code, ss with rppd at bcs and cap_cmim at wcs | 2 to 13 | 8 | |
 | trim_margin_ff_mixed | trim.picked_code, ff with rppd at wcs and cap_cmim at bcs | 2 to 13 | 6 | |
-| flatness | gain.flatness_db, highest less lowest gain over 7.2 to 8.5 GHz | at most 1.5 dB | 1.13 dB | ss_cold |
-| flatness_typical | gain.flatness_db at tt | at most 1.2 dB | 1.08 dB | tt |
+| flatness | gain.flatness_db, highest less lowest gain over 7.2 to 8.5 GHz | at most 1.5 dB | 1.15 dB | ss_cold |
+| flatness_typical | gain.flatness_db at tt | at most 1.2 dB | 1.10 dB | tt |
+| balance_amplitude | gain.amplitude_imbalance_db, outp against -outn over the band | at most 0.05 dB | 0.0034 dB | ss_hot |
+| balance_phase | gain.phase_imbalance_deg, the same | at most 1 degree | 0.028 degrees | ss_hot |
+| cm_rejection | gain.cm_rejection_db, differential output in anti-phase over that in phase | at least 50 dB | 83.3 dB | ss_hot |
 | model_step | model.step_max_db, the model's largest gain step between codes | at most 1 dB | 0.84 dB | tt |
+| model_centre | model.error_db, the model against the transistors at 7.9 GHz | at most 0.2 dB | 0.009 dB | ff_cold |
+| model_band | model.band_error_db, the same over 7.2 to 8.5 GHz | at most 0.5 dB | 0.044 dB | ss_hot |
 | search_agreement | function.code_gap, the logic's code less the Python search's by the same rule | at most 1 | 0 | all corners |
 | code_step | code_step.residual_max_steps, vb1 and vb2 at the deciding window after a code change | at most 0.1 | 0.0032 | ss_cold |
 
@@ -119,13 +124,13 @@ The macro and each drawn cell have their own configuration of kind analog with t
 
 | Cell | Row | Limit | Worst | DRC, LVS | Wiring |
 |---|---|---|---|---|---|
-| lna_core | Gain at 7.9 GHz, code 6, lumped coils, at tt | at least 24 dB | 28.02 dB | zero errors, match | 1776 fF |
-| lna_stage1 | Mn1 current at 40 uA into vb1, against kit devices of the schematic's sizes fed alike | 0.945 to 1.055 | 1.000 at every corner | zero errors, match | 89.1 fF |
-| lna_stage2 | Mn5 and Mn6 current at 40 uA into vb2, the same way | 0.945 to 1.055 | 1.000 at every corner | zero errors, match | 82.9 fF |
+| lna_core | Gain at 7.9 GHz, code 6, lumped coils, at tt | at least 24 dB | 28.04 dB | zero errors, match | 1792 fF |
+| lna_stage1 | Mn1 current at 40 uA into vb1, against kit devices of the schematic's sizes fed alike | 0.945 to 1.055 | 1.000 at every corner | zero errors, match | 101.3 fF |
+| lna_stage2 | Mn5 and Mn6 current at 40 uA into vb2, the same way | 0.945 to 1.055 | 1.000 at every corner | zero errors, match | 83.1 fF |
 | lna_switch | cas rise, 10 to 90%, into both stages | at most 150 ps | 84.7 ps at ss_hot | zero errors, match | 54.6 fF |
 | lna_trim_dac | Output current error at code 5, 8 samples | at most 5% | 2.44% at ff_cold sample 1 | zero errors, match | 1380 fF |
 
-The stages' rows compare the drawn cell with kit devices of its schematic's sizes, because the replicas' triode degeneration makes the copy ratio itself follow process and temperature by design (1.27 to 1.46 times the finger ratio at stage 1, 1.45 to 1.70 at stage 2, at code 5). Their limits allow one trim step at code 5 (1/20 of the current), which costs the search at most one code. The planted faults are caught in the same runs: the halved ladder coil fails match (S11 -2.52 to -1.15 dB), the DAC's MSB group of four units in place of eight, drawn and in the schematic and so in the macro too, fails model_step (1.75 to 1.97 dB), the trim search's trial bit kept when the detector fires, in the RTL, fails search_bench (11 of 13 cases), and the contact dropped in the DAC's mirror array fails lvs of lna_trim_dac.
+The stages' rows compare the drawn cell with kit devices of its schematic's sizes, because the replicas' triode degeneration makes the copy ratio itself follow process and temperature by design (1.27 to 1.46 times the finger ratio at stage 1, 1.45 to 1.70 at stage 2, at code 5). Their limits allow one trim step at code 5 (1/20 of the current), which costs the search at most one code. The planted faults are caught in the same runs: the halved ladder coil fails match (S11 -2.44 to -1.15 dB), the DAC's MSB group of four units in place of eight, drawn and in the schematic and so in the macro too, fails model_step (1.75 to 1.97 dB), the trim search's trial bit kept when the detector fires, in the RTL, fails search_bench (11 of 13 cases), and the contact dropped in the DAC's mirror array fails lvs of lna_trim_dac.
 
 ### 2.5 Trim reach over the conditions
 
@@ -143,7 +148,19 @@ The trim must reach the 28.5 dB target with two codes to spare at both ends at e
 
 The landed macro's column comes from the same conditions bench run on commit 17e5eba on 2026-12-22. The heat term (ss_cold against ss_hot) fell from 1.94 to 0.53 dB, because the replicas' triode degeneration rises in resistance with heat, while the rppd term (ss_bcs against ss_hot) fell only from 1.98 to 1.63 dB. The attempts that led here, and those not taken, are in doc/failures.rst, section 6.
 
-### 2.6 Curves
+### 2.6 Balance of the macro
+
+The macro's RF half is an exact mirror image about its axis, so that the halves see the same parasitics. The balance bench (benches/balance.sp, run by the gain bench at the picked code) drives the inputs from two 50 ohm sources of equal EMF, first in anti-phase and then in phase, and prints the largest amplitude and phase difference of outp and -outn over 7.2 to 8.5 GHz and the lowest ratio of the two runs' differential outputs. The table below gives the worst over the four corners, before the mirror redraw (commit 4164eca, signoff sim of the gain bench on 2026-12-23) and on the mirrored macro (signoff run of 2026-12-23 at commit 050ced2).
+
+| Figure | Limit | Before the mirror | Mirrored macro |
+|---|---|---|---|
+| Amplitude imbalance | at most 0.05 dB | 0.233 dB | 0.0034 dB |
+| Phase imbalance | at most 1 degree | 3.24 degrees | 0.028 degrees |
+| Common-mode rejection | at least 50 dB | 41.5 dB | 83.3 dB |
+
+Stage 1 had been placed turned by 270 degrees, and its d1n route crossed the axis with 2.1 fF more than d1p, which detuned one half of tank 1. The study that found it, and a balance island in stage 2 that was tried and not taken, are in doc/failures.rst, section 7.
+
+### 2.7 Curves
 
 The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-23 with the macro lna_core extracted (the picture says "drawn cells extracted").
 
@@ -151,7 +168,7 @@ The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corne
 
 The datasheet adds the model's curves from `make records` (doc/model_gain.png, gain_code.png, turn_on.png and large_signal.png): gain at all 16 codes at every corner, gain against code, the turn-on envelope and the large-signal records, each beside the transistors where they were run.
 
-### 2.7 Runs outside CI
+### 2.8 Runs outside CI
 
 The runs below are make targets whose results are recorded in doc/, misses too.
 
@@ -165,7 +182,7 @@ The runs below are make targets whose results are recorded in doc/, misses too.
 | make search-plot | One search in closed loop on the extracted macro at tt: trim code, busy, sample, the detector's decision and the output envelope (doc/search_timing.png, drawn by goslna/search_plot.py from the tt record of the function bench of the signoff run of 2026-12-23 above; the target runs that bench alone and draws the same picture) | Datasheet, section 7.2 |
 | make ladder | Synthesis against the measured gate, refinement, and a worst S11 of -15.6 dB over cap_cmim ±10% against Cgs ±4% | Input ladder |
 | make trim-range | Gain exponent, range and replica ratios on the schematic | Trim range run |
-| make records | Run of 2026-12-23 (commit 78f83f5), on the model at every corner, with the transistors beside it at tt: gain at all 16 codes, input P1dB -19.3 to -15.7 dBm (the transistors 0.33 dB down at the model's tt point, so the model compresses early there), IIP3 -10.7 to -6.7 dBm, a 1 Mbps OOK train, and the trim search on the model within one code of the transistors' | Datasheet, section 10 |
+| make records | Run of 2026-12-23 (commit 050ced2), on the model at every corner, with the transistors beside it at tt: gain at all 16 codes, input P1dB -18.6 to -15.6 dBm (the transistors 0.51 dB down at the model's tt point, so the model compresses early there), IIP3 -9.5 to -6.5 dBm, a 1 Mbps OOK train, and the trim search on the model at the transistors' code at every corner. The model's pulse gain after turn-on lies 0.18 to 0.34 dB under the transistors' (datasheet, section 10) | Datasheet, section 10 |
 
 ## 3 Set-up
 
@@ -215,7 +232,7 @@ The top cell keeps the order `.subckt lna rfp rfn outp outn vctrl trim3 trim2 tr
 
 ### 4.1 Placing the macro
 
-An integrator places lna_core and draws the coils beside it. `make layout` writes its GDS (build/layout/lna_core.gds) and its LEF abstract (build/layout/lna_core.lef), and symbols/lna.sym is the xschem symbol of the top cell lna, with its pins in the order above. The macro is 161.2 x 148.0 um (23858 um²), and its RF half is an exact mirror image about the vertical line 38 um from its left edge. Its pins are listed below, in um from the lower-left corner of its outline, from layout/pins.py on the GDS of the mirrored floor plan. The datasheet's pin table (section 8) is written by `make datasheet` and also holds the drawn cells' pins.
+An integrator places lna_core and draws the coils beside it. `make layout` writes its GDS (build/layout/lna_core.gds) and its LEF abstract (build/layout/lna_core.lef), and symbols/lna.sym is the xschem symbol of the top cell lna, with its pins in the order above. The macro is 161.2 x 148.0 um (23858 um²), and its RF half is an exact mirror image about the vertical line 38 um from its left edge. Its pins are listed below, in um from the lower-left corner of its outline, from layout/pins.py on the GDS of commit 050ced2 (2026-12-23). The datasheet's pin table (section 8) is written by `make datasheet` and also holds the drawn cells' pins.
 
 | Edge | Pins (layer, x, y) |
 |---|---|
@@ -232,7 +249,7 @@ The coil terminals n1p, n1n, g1p, g1n, s1p, s1n, d1p, d1n, outp and outn are pin
 | LD1 (one a side) | vdd and d1p, d1n | 4.7 nH | 10 |
 | LD2 (one a side) | vdd and outp, outn | 4.0 nH | 10 |
 
-The rows hold with these values as lumped models (models/coils.spice, L in series with the resistance that gives the stated Q). LD1 and LD2 were retuned on the extracted macro (from 4.3 and 4.6 nH), so that tank 1 sits below the band centre and tank 2 above it, for a flatness of 1.08 dB at tt and at most 1.46 dB over the eleven conditions of `make conditions`. A drawn coil's own capacitance and coupling are not in the simulations, and the ladder and tanks must be retuned against the coils as drawn.
+The rows hold with these values as lumped models (models/coils.spice, L in series with the resistance that gives the stated Q). LD1 and LD2 were retuned on the extracted macro (from 4.3 and 4.6 nH), so that tank 1 sits below the band centre and tank 2 above it, for a flatness of 1.08 dB at tt and at most 1.46 dB over the eleven conditions of `make conditions` on the macro before its mirror redraw. The mirrored macro keeps the same coils, with a flatness of 1.10 dB at tt and at most 1.15 dB over the corners (signoff run of 2026-12-23 at commit 050ced2). A drawn coil's own capacitance and coupling are not in the simulations, and the ladder and tanks must be retuned against the coils as drawn.
 
 ## 5 Layout of the repository
 
