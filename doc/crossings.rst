@@ -190,3 +190,49 @@ failures of the drawn core, section 2.15), and the results above come from
 the run after that change. The cells' own benches could not take the passives' corners
 through `--at` (signoff refuses a parameter that a plain deck never uses),
 which is why the crossings are corners of their own.
+
+1.7 On the mirrored macro
+=========================
+
+make crossings was run again on 2026-12-23 (commit 8b1914e, whose layout
+is that of commit 050ced2), after the macro was redrawn as a mirror image
+about its axis (Design failures, section 7.1), with 40 fixed-seed samples
+on the trim bench at every crossing. Every row held at every crossing, and
+the target ended without an error. The table below gives its figures,
+with the balance bench's beside them.
+
+=============================  ========  ========  ========  ========  ========  ============
+Figure                         ff_hot    ss_bcs    ff_wcs    ss_mixed  ff_mixed  Limit
+=============================  ========  ========  ========  ========  ========  ============
+Picked code                    9         8         7         8         6         2 to 13
+Picked code, 40 samples        8 to 11   6 to 10   4 to 9    7 to 10   4 to 8    2 to 13
+Trim offset, 40 samples (dB)   -0.24 to  -0.21 to  -0.27 to  -0.23 to  -0.28 to  -1 to +1
+                               +0.21     +0.22     +0.28     +0.21     +0.25
+Untrimmed σ, 40 samples (dB)   0.50      0.45      0.63      0.45      0.62      none
+Largest trim step (dB)         0.88      0.89      0.80      0.89      0.80      at most 1
+Trim range, codes 0-15 (dB)    8.43      7.46      8.10      7.48      8.04      none
+gain.gain_min_db (dB)          27.43     27.32     27.54     27.33     27.39     at least 24
+gain.flatness_db (dB)          1.03      1.28      1.47      1.10      1.19      at most 1.5
+Amplitude imbalance (dB)       0.0030    0.0037    0.0024    0.0036    0.0024    at most 0.05
+Phase imbalance (degrees)      0.019     0.026     0.013     0.027     0.012     at most 1
+Common-mode rejection (dB)     85.9      84.1      87.6      84.6      86.6      at least 50
+match.s11_max_db (dB)          -17.42    -19.01    -13.05    -13.04    -17.56    at most -6
+settle.settle_ns (ns)          0.34      0.46      1.33      0.45      1.54      at most 5
+Code that the logic picks      10        9         7         9         7         2 to 13
+Python reference, same rule    10        9         7         9         6         none
+function.gain_db (dB)          28.61     28.65     28.76     28.44     28.95     at least 24
+=============================  ========  ========  ========  ========  ========  ============
+
+Over the five crossings and 200 samples the Python search picks codes 4 to
+11, and with the four corners of make mc (Trim under mismatch, section 1.7)
+codes 2 to 12, so two codes of reach remain at both ends everywhere. The
+logic sets neither pinned flag. At ff_mixed it picks code 7, one above the
+Python reference of 6, which the project's row search_agreement allows
+(at most one code), where both picked 7 before the redraw. The flatness at
+ff_wcs, 1.47 dB, is again the closest to its row's 1.5 dB. The cells' own
+rows held at every crossing: the stages' currents equal their schematic's
+(1.000), the copy ratio at code 5 spans 1.27 to 1.46 (stage 1) and 1.46
+to 1.70 (stage 2), the cas rise is at most 84.6 ps and the DAC's error at
+code 5 at most 2.44% over 8 samples. As before, the row flatness_typical,
+which holds at tt alone, was printed as missed at ss_bcs and ff_wcs, and
+the target does not fail on it.

@@ -668,8 +668,8 @@ frequencies. The detector on the chip offers no such return, so that figure
 
 The share of each device group in the output noise is given below in
 percent, at the code that the trim search picks, from ``make noise-budget``
-(goslna/noise_budget.py) on 2026-12-23 with lna_core extracted (commit
-78f83f5). ngspice's .noise gives each device's own output noise, and the
+(goslna/noise_budget.py) on 2026-12-23 on the mirrored macro lna_core,
+extracted (commit 8b1914e). ngspice's .noise gives each device's own output noise, and the
 source's share is taken from the gain at 290 K. The shares add to 100% at
 each frequency, and the noise figure that they give equals the noise
 bench's.
@@ -677,30 +677,32 @@ bench's.
 =======================================================  ======  ======  ======  ==========  ==========  ==========
 Group                                                    tt 7.2  tt 7.9  tt 8.5  ss_hot 7.2  ss_hot 7.9  ss_hot 8.5
 =======================================================  ======  ======  ======  ==========  ==========  ==========
-Source (100 ohm port)                                    37.1    41.6    41.0    33.6        36.4        34.8
-Ladder coils (L1, L2, degeneration Ls)                   29.5    23.1    19.1    27.8        22.5        18.3
+Source (100 ohm port)                                    37.2    41.6    40.9    33.8        36.4        34.6
+Ladder coils (L1, L2, degeneration Ls)                   29.6    23.0    18.9    27.9        22.4        18.1
 Ladder capacitors                                        0.1     0.1     0.1     0.1         0.1         0.1
-Rb1                                                      5.5     5.1     5.1     4.7         4.7         4.6
-Mn1/Mn2                                                  11.2    9.6     9.1     13.6        11.6        11.6
-Mn3/Mn4                                                  5.4     6.0     6.4     6.4         7.4         7.8
-Rb2                                                      3.8     5.5     7.2     4.6         6.5         8.4
+Rb1                                                      5.5     5.1     5.1     4.7         4.7         4.5
+Mn1/Mn2                                                  10.8    9.6     9.3     13.3        11.6        11.9
+Mn3/Mn4                                                  5.4     6.0     6.4     6.5         7.4         7.8
+Rb2                                                      3.8     5.6     7.3     4.6         6.6         8.5
 Stage 1 tank coils                                       1.5     1.4     1.3     1.9         1.7         1.6
-Stage 2 (Mn5 to Mn8)                                     3.9     5.0     6.9     4.9         6.2         8.6
-Loading (R2, P2, stage 2 tank coils)                     2.0     2.7     3.8     2.3         3.0         4.2
+Stage 2 (Mn5 to Mn8)                                     4.0     5.0     6.9     5.0         6.2         8.6
+Loading (R2, P2, stage 2 tank coils)                     2.1     2.7     3.8     2.3         3.0         4.2
 Bias (DAC, replicas, switch, bypass)                     0.0     0.0     0.0     0.0         0.0         0.0
 Coupling capacitors, shorted dummies, floating-net ties  0.0     0.0     0.0     0.0         0.0         0.0
 Test fixture (package, control and trim drives)          0.0     0.0     0.0     0.0         0.0         0.0
-Noise figure (dB)                                        4.31    3.81    3.87    4.73        4.39        4.58
+Noise figure (dB)                                        4.29    3.81    3.89    4.72        4.39        4.61
 =======================================================  ======  ======  ======  ==========  ==========  ==========
+
 
 The source takes a third of the output noise and the ladder's coils a
 quarter, most of it in the 5.43 nH differential coil L2, so the coils' Q
 sets most of the noise figure. The highest noise figure lies at the low
-band edge, 4.73 dB at ss_hot, against 4.81 dB on the macro as it landed
+band edge, 4.72 dB at ss_hot, against 4.73 dB before the macro was redrawn
+as a mirror image (commit 78f83f5) and 4.81 dB on the macro as it landed
 before the replicas were degenerated (make noise-budget of 2026-12-22).
-Stage 2 at half its former current density takes 4.9 to 8.6% of the
+Stage 2 at half its former current density takes 5.0 to 8.6% of the
 noise at ss_hot, against 4.6 to 6.6% before, while the input pair's share
-at 7.2 GHz fell from 14.2 to 13.6%.
+at 7.2 GHz fell from 14.2 to 13.3%.
 
 5 Typical curves
 ================
@@ -811,22 +813,22 @@ The figures below come from make conditions, 2026-12-23, with the trim held at c
 =========  =======  ==========  ===============  =======  ========  ===================  ===================  ====================  ==========  =================  =============  ========  =======
 Condition  Process  Supply (V)  Temperature (C)  rppd     cap_cmim  Gain at code 6 (dB)  Gain at code 0 (dB)  Gain at code 15 (dB)  Range (dB)  Largest step (dB)  Flatness (dB)  S11 (dB)  NF (dB)
 =========  =======  ==========  ===============  =======  ========  ===================  ===================  ====================  ==========  =================  =============  ========  =======
-tt         tt       1.2         27               typical  typical   28.02                23.57                32.19                 8.62        0.88               1.08           -17.33    4.37
-tt_1v08    tt       1.08        27               typical  typical   28.38                23.91                32.30                 8.39        0.90               1.06           -16.92    4.36
-tt_1v32    tt       1.32        27               typical  typical   27.87                23.59                32.00                 8.40        0.85               1.11           -17.64    4.38
-ss_hot     ss       1.08        85               wcs      wcs       29.23                24.96                32.40                 7.44        0.88               1.11           -13.72    4.67
-ss_cold    ss       1.08        -20              wcs      wcs       29.76                25.63                33.23                 7.60        0.84               1.12           -13.48    3.59
-ff_cold    ff       1.32        -20              bcs      bcs       26.85                22.77                30.84                 8.06        0.80               1.13           -18.95    4.36
-ff_hot     ff       1.08        85               bcs      bcs       26.82                22.40                30.82                 8.42        0.88               1.02           -19.12    5.49
-ss_bcs     ss       1.08        85               bcs      bcs       27.60                23.32                30.79                 7.46        0.89               1.26           -20.42    5.58
-ff_wcs     ff       1.32        -20              wcs      wcs       28.34                24.26                32.34                 8.08        0.80               1.46           -13.59    3.55
-ss_mixed   ss       1.08        85               bcs      wcs       27.43                23.14                30.62                 7.48        0.89               1.08           -13.69    4.86
-ff_mixed   ff       1.32        -20              wcs      bcs       28.51                24.45                32.48                 8.03        0.80               1.19           -18.96    4.20
+tt         tt       1.2         27               typical  typical   28.04                23.58                32.21                 8.63        0.88               1.10           -16.19    4.36
+tt_1v08    tt       1.08        27               typical  typical   28.40                23.92                32.32                 8.40        0.90               1.08           -15.84    4.35
+tt_1v32    tt       1.32        27               typical  typical   27.89                23.60                32.02                 8.41        0.85               1.12           -16.45    4.37
+ss_hot     ss       1.08        85               wcs      wcs       29.24                24.97                32.42                 7.44        0.89               1.13           -12.99    4.65
+ss_cold    ss       1.08        -20              wcs      wcs       29.77                25.64                33.25                 7.61        0.84               1.14           -12.81    3.58
+ff_cold    ff       1.32        -20              bcs      bcs       26.86                22.78                30.86                 8.07        0.80               1.13           -17.58    4.35
+ff_hot     ff       1.08        85               bcs      bcs       26.83                22.42                30.84                 8.43        0.88               1.03           -17.68    5.48
+ss_bcs     ss       1.08        85               bcs      bcs       27.62                23.34                30.80                 7.46        0.89               1.28           -19.18    5.57
+ff_wcs     ff       1.32        -20              wcs      wcs       28.35                24.26                32.36                 8.10        0.80               1.48           -12.93    3.54
+ss_mixed   ss       1.08        85               bcs      wcs       27.43                23.14                30.62                 7.48        0.89               1.10           -12.98    4.85
+ff_mixed   ff       1.32        -20              wcs      bcs       28.53                24.47                32.51                 8.04        0.80               1.19           -17.56    4.19
 =========  =======  ==========  ===============  =======  ========  ===================  ===================  ====================  ==========  =================  =============  ========  =======
 
-Over the nine conditions whose rppd and cap_cmim share a corner, the gain at code 6 spans 2.94 dB, from 26.82 dB at ff_hot to 29.76 dB at ss_cold. Over all eleven it spans 2.94 dB, from 26.82 dB at ff_hot to 29.76 dB at ss_cold.
+Over the nine conditions whose rppd and cap_cmim share a corner, the gain at code 6 spans 2.94 dB, from 26.83 dB at ff_hot to 29.77 dB at ss_cold. Over all eleven it spans 2.94 dB, from 26.83 dB at ff_hot to 29.77 dB at ss_cold.
 
-The least gain at code 13 is 30.09 dB (ff_cold) and the greatest at code 2 is 27.24 dB (ss_cold). The target of 28.5 dB therefore lies within codes 2 to 13 at every condition, as the trim search logic needs.
+The least gain at code 13 is 30.11 dB (ff_cold) and the greatest at code 2 is 27.25 dB (ss_cold). The target of 28.5 dB therefore lies within codes 2 to 13 at every condition, as the trim search logic needs.
 
 .. end generated conditions
 
@@ -1411,6 +1413,6 @@ make noise-budget   The noise budget by device of section 4.1
 
 signoff/pending lists what is not met or not yet built, and CI prints it.
 It is empty. make mc (40 samples at the four corners) and make crossings
-(40 samples at the five crossings) of 2026-12-23 picked codes 3 to 12, so
-every condition keeps two codes of reach at both ends (Trim under mismatch,
-section 1.6, and Crossings, section 1.5).
+(40 samples at the five crossings) of 2026-12-23 on the mirrored macro
+picked codes 2 to 12, so every condition keeps two codes of reach at both
+ends (Trim under mismatch, section 1.7, and Crossings, section 1.7).

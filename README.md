@@ -47,7 +47,7 @@ The macro is shown below, written by `make layout-plot` (layout/plot.py) from th
 
 ### 2.1 Specification rows
 
-The figures below come from the signoff run of signoff/lna.toml on 2026-12-23 at commit 050ced2, on the working tree of that commit, and from the cells' own signoff runs of the same day. Every configuration ended in SIGNOFF PASS. CLEAN_CLONE_SENTENCE Every whole-LNA row simulates the extraction of the macro lna_core with the lumped coils. Each row of the LNA gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, with 8 fixed-seed mismatch samples on the trim rows. The function rows are taken at the code that the trim search logic picks in closed loop on the extracted macro, and the other rows at the code that the Python trim search picks. The rows of the logic come from its RTL, once, with no corner bearing on them.
+The figures below come from the signoff run of signoff/lna.toml on 2026-12-23 at commit 050ced2, on the working tree of that commit, and from the cells' own signoff runs of the same day. Every configuration ended in SIGNOFF PASS. Every whole-LNA row simulates the extraction of the macro lna_core with the lumped coils. Each row of the LNA gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, with 8 fixed-seed mismatch samples on the trim rows. The function rows are taken at the code that the trim search logic picks in closed loop on the extracted macro, and the other rows at the code that the Python trim search picks. The rows of the logic come from its RTL, once, with no corner bearing on them.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -134,17 +134,17 @@ The stages' rows compare the drawn cell with kit devices of its schematic's size
 
 ### 2.5 Trim reach over the conditions
 
-The trim must reach the 28.5 dB target with two codes to spare at both ends at every condition that the kit allows, whose res and cap corners vary independently. The table below gives the 7.9 GHz gain at code 6 and the reach, from `make conditions` (datasheet, section 7.1), against the landing before this design.
+The trim must reach the 28.5 dB target with two codes to spare at both ends at every condition that the kit allows, whose res and cap corners vary independently. The table below gives the 7.9 GHz gain at code 6 and the reach, from `make conditions` (datasheet, section 7.1) on the mirrored macro (2026-12-23, commit 8b1914e), against the landing before the trim reach was widened.
 
 | Figure, code 6, no mismatch | Landed macro (17e5eba) | This design |
 |---|---|---|
-| 7.9 GHz gain over the nine conditions of equal passive corners | 26.04 to 30.14 dB (4.10 dB) | 26.82 to 29.76 dB (2.94 dB) |
-| The same over all eleven, with ss_mixed and ff_mixed | 26.00 to 30.14 dB (4.14 dB) | 26.82 to 29.76 dB (2.94 dB) |
-| Lowest gain at code 13, highest at code 2 | 28.46 dB (ss_mixed), 27.89 dB (ss_cold) | 30.09 dB (ff_cold), 27.24 dB (ss_cold) |
+| 7.9 GHz gain over the nine conditions of equal passive corners | 26.04 to 30.14 dB (4.10 dB) | 26.83 to 29.77 dB (2.94 dB) |
+| The same over all eleven, with ss_mixed and ff_mixed | 26.00 to 30.14 dB (4.14 dB) | 26.83 to 29.77 dB (2.94 dB) |
+| Lowest gain at code 13, highest at code 2 | 28.46 dB (ss_mixed), 27.89 dB (ss_cold) | 30.11 dB (ff_cold), 27.25 dB (ss_cold) |
 | Narrowest range, codes 0 to 15 | 6.63 dB | 7.44 dB |
 | Largest step | 0.85 dB | 0.90 dB |
-| Flatness at tt, worst over the conditions | 1.94 dB, 2.27 dB | 1.08 dB, 1.46 dB |
-| Highest NF in the band | 5.79 dB | 5.58 dB |
+| Flatness at tt, worst over the conditions | 1.94 dB, 2.27 dB | 1.10 dB, 1.48 dB |
+| Highest NF in the band | 5.79 dB | 5.57 dB |
 
 The landed macro's column comes from the same conditions bench run on commit 17e5eba on 2026-12-22. The heat term (ss_cold against ss_hot) fell from 1.94 to 0.53 dB, because the replicas' triode degeneration rises in resistance with heat, while the rppd term (ss_bcs against ss_hot) fell only from 1.98 to 1.63 dB. The attempts that led here, and those not taken, are in doc/failures.rst, section 6.
 
@@ -162,7 +162,7 @@ Stage 1 had been placed turned by 270 degrees, and its d1n route crossed the axi
 
 ### 2.7 Curves
 
-The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-23 with the macro lna_core extracted (the picture says "drawn cells extracted").
+The curves below show gain, S11 and noise figure from 6 to 10 GHz at every corner, at the picked code. The band is shaded and each limit is dashed. They are written by `make plots` (goslna/plots.py, from the curves bench) and were made on 2026-12-23 with the mirrored macro lna_core extracted (commit 8b1914e; the picture says "drawn cells extracted").
 
 ![Gain, S11 and noise figure against frequency](doc/curves.png)
 
@@ -174,11 +174,11 @@ The runs below are make targets whose results are recorded in doc/, misses too.
 
 | Run | Result | Record |
 |---|---|---|
-| make mc | On the macro, 40 samples a corner (2026-12-23, commit 78f83f5): codes 3 to 12, offsets -0.31 to +0.32 dB, untrimmed σ 0.37 to 0.52 dB, largest step 0.92 dB over 4 samples, every row met | Trim under mismatch |
-| make crossings | On the macro (2026-12-23, commit 78f83f5), every row holds at ff_hot, ss_bcs, ff_wcs, ss_mixed and ff_mixed, and the picked codes span 4 to 11 over 40 samples. The logic in closed loop picks 10, 9, 7, 9 and 7, the Python reference at each, with pulse gains of 28.44 to 28.92 dB and no pinned flag. The target ended with an error in that run only because the tt row flatness_typical was judged at the crossings (1.46 dB at ff_wcs); it now prints such rows and fails on the others | Crossings |
-| make conditions | The 7.9 GHz gain at code 6 over the corners, tt at both supply ends and the five crossings, with the range, largest step, flatness, S11 and NF (2026-12-23): 26.82 to 29.76 dB, the target between codes 2 and 13 at every condition | Datasheet, section 7.1 |
+| make mc | On the mirrored macro, 40 samples a corner (2026-12-23, commit 8b1914e): codes 2 to 12, offsets -0.31 to +0.30 dB, untrimmed σ 0.45 to 0.63 dB, largest step 0.95 dB over 4 samples, every row met | Trim under mismatch |
+| make crossings | On the mirrored macro (2026-12-23, commit 8b1914e), every row holds at ff_hot, ss_bcs, ff_wcs, ss_mixed and ff_mixed, and the picked codes span 4 to 11 over 40 samples. The logic in closed loop picks 10, 9, 7, 9 and 7, the Python reference at the first four and one code above it at ff_mixed, with pulse gains of 28.44 to 28.95 dB and no pinned flag. The balance holds at every crossing (at most 0.0037 dB and 0.027 degrees, at least 84.1 dB of common-mode rejection) | Crossings |
+| make conditions | The 7.9 GHz gain at code 6 over the corners, tt at both supply ends and the five crossings, with the range, largest step, flatness, S11 and NF, on the mirrored macro (2026-12-23, commit 8b1914e): 26.83 to 29.77 dB, the target between codes 2 and 13 at every condition | Datasheet, section 7.1 |
 | make flow | The trim search through the kit's OpenROAD flow and OpenSTA, as the search_flow bench of CI | Datasheet, section 7.3 |
-| make noise-budget | Output noise by device group at tt and ss_hot on the macro, 7.2, 7.9 and 8.5 GHz (2026-12-23): the source 34 to 42%, the ladder's coils 18 to 30%, Mn1/Mn2 9 to 14%, and NF 4.73 dB at worst (ss_hot, 7.2 GHz) | Datasheet, section 4.1 |
+| make noise-budget | Output noise by device group at tt and ss_hot on the mirrored macro, 7.2, 7.9 and 8.5 GHz (2026-12-23, commit 8b1914e): the source 34 to 42%, the ladder's coils 18 to 30%, Mn1/Mn2 9 to 13%, and NF 4.72 dB at worst (ss_hot, 7.2 GHz) | Datasheet, section 4.1 |
 | make search-plot | One search in closed loop on the extracted macro at tt: trim code, busy, sample, the detector's decision and the output envelope (doc/search_timing.png, drawn by goslna/search_plot.py from the tt record of the function bench of the signoff run of 2026-12-23 above; the target runs that bench alone and draws the same picture) | Datasheet, section 7.2 |
 | make ladder | Synthesis against the measured gate, refinement, and a worst S11 of -15.6 dB over cap_cmim ±10% against Cgs ±4% | Input ladder |
 | make trim-range | Gain exponent, range and replica ratios on the schematic | Trim range run |
