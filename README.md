@@ -47,7 +47,7 @@ The macro is shown below, written by `make layout-plot` (layout/plot.py) from th
 
 ### 2.1 Specification rows
 
-The figures below come from the signoff run of signoff/lna.toml on 2026-12-23 at commit 050ced2, on the working tree of that commit, and from the cells' own signoff runs of the same day. Every configuration ended in SIGNOFF PASS. Every whole-LNA row simulates the extraction of the macro lna_core with the lumped coils. Each row of the LNA gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, with 8 fixed-seed mismatch samples on the trim rows. The function rows are taken at the code that the trim search logic picks in closed loop on the extracted macro, and the other rows at the code that the Python trim search picks. The rows of the logic come from its RTL, once, with no corner bearing on them.
+The figures below come from the signoff run of signoff/lna.toml on 2026-12-23 at commit 050ced2, on the working tree of that commit, and from the cells' own signoff runs of the same day. Every configuration ended in SIGNOFF PASS. The clean-clone CI run of this landing (commit ebe0a36, section 3) gave the same figures. Every whole-LNA row simulates the extraction of the macro lna_core with the lumped coils. Each row of the LNA gives the worst value over the corners tt, ss_hot, ss_cold and ff_cold, with 8 fixed-seed mismatch samples on the trim rows. The function rows are taken at the code that the trim search logic picks in closed loop on the extracted macro, and the other rows at the code that the Python trim search picks. The rows of the logic come from its RTL, once, with no corner bearing on them.
 
 | Row | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
@@ -214,7 +214,7 @@ The tests, as CI runs them. The command creates build/venv from requirements.txt
 
     make check
 
-`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools, the kit and the flow above are present, and then calls `make check`. Its wall time for this landing was 1688 s on 8 cores, in a clean clone with an empty HOME on 2026-12-23 (commit 82fa749), and every configuration ended in SIGNOFF PASS with the same figures as the signoff run of section 2. A clean clone of the landing before took 2365 s on 8 cores (UWB Receive LNA: Architecture, section 11), where this README had given 1262 s from another run of that landing.
+`.ci/run` installs the Debian packages that it uses (make, patch, python3, python3-venv), checks that the tools, the kit and the flow above are present, and then calls `make check`. Its wall time for this landing was 1229 s on 8 cores, in a clean clone with an empty HOME on 2026-12-23 (commit ebe0a36), and every configuration ended in SIGNOFF PASS with the same figures as the signoff run of section 2. The landing before took 1688 s in the same way (commit 82fa749), and a clean clone of the landing before that 2365 s (UWB Receive LNA: Architecture, section 11).
 
 ## 4 Ports
 
