@@ -73,7 +73,6 @@ def model(corner, result):
     top = corner.folder / "lna_model.spice"
     osdi = [vamodel.osdi_path()]
     model_gains = model_sweep(corner, params, top, osdi, "model_codes")
-    transistor = decks.deck_figures(corner, "gain", result.code, ["gain_7g9_db"], stem="model_gain")
 
     decks.deck_figures(corner, "model_settle", result.code, [], decks.tone_params(), top=top,
                        osdi=osdi, writes=["model_settle_wave.txt"])
@@ -84,12 +83,14 @@ def model(corner, result):
     reference_frequency, transistor_curve = band_curve(corner, result.code, "transistor_band")
     worst, where = band_error(frequency, model_curve, reference_frequency, transistor_curve)
 
+    # 7.9 GHz is a point of gain.sp's grid, so this is the gain bench's figure
+    transistor = fit.sample_at(reference_frequency, transistor_curve, fit.FREQUENCY).real
     gain = model_gains[result.code]
-    figures = {"error_db": abs(gain - transistor["gain_7g9_db"]),
+    figures = {"error_db": abs(gain - transistor),
                "band_error_db": worst,
                "band_error_ghz": where / 1e9,
                "gain_db": gain,
-               "gain_transistor_db": transistor["gain_7g9_db"],
+               "gain_transistor_db": transistor,
                "step_max_db": decks.max_step(model_gains),
                "range_db": model_gains[-1] - model_gains[0],
                "settle_ns": model_settle["settle_ns"]}

@@ -92,6 +92,11 @@ def cell_in_macro(pairs, ports, instance, nets):
     return renamed
 
 
+def net_wiring(coupling, ground, net):
+    """Wiring capacitance of one net, to ground and to the other nets."""
+    return ground[net] + sum(value for pair, value in coupling.items() if net in pair)
+
+
 def wiring(macro, cells, nets=RF_NETS):
     """Capacitance of the macro's wiring on nets: the macro's extracted pairs less the cells'.
 
@@ -123,7 +128,7 @@ def wiring(macro, cells, nets=RF_NETS):
     coupling = {pair: value for pair, value in coupling.items() if abs(value) >= WIRING_FLOOR}
 
     for net in nets:
-        total = ground[net] + sum(value for pair, value in coupling.items() if net in pair)
+        total = net_wiring(coupling, ground, net)
         if total < -WIRING_FLOOR:
             raise BlockError(f"{net} holds {-1e15 * total:.3g} fF less in the macro "
                              "than in its cells")
@@ -152,12 +157,9 @@ def wiring_names(nets=RF_NETS):
 
 
 def wiring_figures(coupling, ground, nets=RF_NETS):
-    """Wiring capacitance of each net, to ground and to the other nets, in fF."""
-    figures = {}
-    for name, net in zip(wiring_names(nets), nets):
-        between = sum(value for pair, value in coupling.items() if net in pair)
-        figures[name] = 1e15 * (ground[net] + between)
-    return figures
+    """Wiring capacitance of each net in fF."""
+    return {name: 1e15 * net_wiring(coupling, ground, net)
+            for name, net in zip(wiring_names(nets), nets)}
 
 
 def macro_wiring(corner):
