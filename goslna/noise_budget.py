@@ -144,24 +144,6 @@ class Circuit:
 # Reading the deck and its netlists
 # ----------------------------------------------------------------------------
 
-def logical_lines(text, origin, title):
-    """Lines with continuations joined and comments dropped, with their places."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if title and number == 1:
-            continue
-        line = re.split(r"(?:^|\s)[;$]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{origin}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0] + " " + line[1:].strip(), lines[-1][1])
-            continue
-        lines.append((line, f"{origin}:{number}"))
-    return [(re.sub(r"\s*=\s*", "=", line), where) for line, where in lines]
-
-
 def parse_element(tokens, where):
     name = tokens[0]
     if name.startswith("x"):
@@ -222,7 +204,11 @@ def read_file(path, netlist, kit_root, title, stack):
         raise NetlistError(f"missing netlist file {path}")
     current = None
     in_control = False
-    for line, where in logical_lines(path.read_text(), path, title):
+    try:
+        lines = spice.logical_lines(path.read_text(), path, title)
+    except spice.SpiceError as error:
+        raise NetlistError(str(error)) from error
+    for line, where in lines:
         written = line.split()
         tokens = [token.lower() for token in written]
         command = tokens[0]

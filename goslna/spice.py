@@ -139,20 +139,23 @@ def spice_number(raw):
     return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
 
 
-def logical_lines(text):
-    """Lines with their + continuations joined, comments and blank lines left out."""
+def logical_lines(text, origin="", title=False):
+    """Lines with continuations joined, comments dropped and no space around
+    an equals sign, each with its place (origin:line). title skips line 1."""
     lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].strip()
+    for number, raw in enumerate(text.splitlines(), 1):
+        if title and number == 1:
+            continue
+        line = re.split(r"(?:^|\s)[;$]", raw, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise SpiceError(f"continuation with nothing to continue: {raw.strip()}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+                raise SpiceError(f"{origin}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0] + " " + line[1:].strip(), lines[-1][1])
+            continue
+        lines.append((line, f"{origin}:{number}"))
+    return [(re.sub(r"\s*=\s*", "=", line), where) for line, where in lines]
 
 
 def subcircuits(path, names):
@@ -167,7 +170,7 @@ def subcircuits(path, names):
     wanted = {name.lower() for name in names}
     found = {}
     current = None
-    for line in logical_lines(path.read_text().lower()):
+    for line, _ in logical_lines(path.read_text().lower(), path):
         words = line.split()
         if words[0] == ".subckt":
             if current is not None:
