@@ -739,7 +739,7 @@ The LNA is on while Vctrl is high. The switch (lna_switch) drives the
 cascode gates of both stages from Vctrl through two inverters. The input
 gates, the DAC and the replicas stay biased while the LNA is off, so the
 turn-on is limited by the cascode gates, the stage currents and the decay of
-the gate-bias kicks, not by the bias network. The power and timing figures below come from the
+the gate-bias kicks, not by the bias network. The power figures below come from the
 signoff run of 2026-12-23 at commit 78f83f5, with the macro extracted, and the cas rise from the signoff
 run of signoff/lna_switch.toml of the same day.
 The power row is taken at tt only, as the specification sets it.
@@ -751,16 +751,15 @@ Supply current on (mA)                 4.54
 Supply current off (uA)                112.5                               
 Average power, 30 ns on per 1 us (uW)  297.8                               at most 400
 cas rise, 10 to 90% (ps)               58.0     84.7     80.4     43.1     at most 150
-Settling, transistors (ns)             0.72     0.91     0.95     1.15     at most 5
-Settling, model (ns)                   1.15     0.32     0.31     1.52     none
 =====================================  =======  =======  =======  =======  ===========
 
 The cas rise is the row of signoff/lna_switch.toml, the cell loaded with the
 cascode gates of both stages. The settling time runs from the 50% point of
 the Vctrl edge to the last time that the envelope at 7.9 GHz lies outside
 ±10% of its final value, and is limited by the decay of the stage 1 gate
-kick through Rb1 (kick1_tau of 1.24 ns at tt in the model bench of the same run,
-section 9.2). The supply current off is that of the DAC,
+kick through Rb1 (kick1_tau, section 9.2). The transistors' settling at each
+corner is the row settling of section 4, and section 9.2 gives the model's
+(settle_ns) beside it (settle_transistor_ns). The supply current off is that of the DAC,
 the replicas and the reference, which stay on.
 
 7 Trim
@@ -858,7 +857,7 @@ pinned_high        output     The result is 15, whose gain is still below the th
 
 While the search runs, the controller keeps its 1 us symbol and raises
 Vctrl for 30 ns in each, and a calibration source sends a 7.9 GHz burst of
-known amplitude in each deciding window. The receiver's pulse detector
+at least 1 mV EMF in each deciding window. The receiver's pulse detector
 decides for each burst whether the output envelope exceeds its calibration
 threshold, and the search takes that decision as its comparator. The
 search is successive approximation, MSB first. For each bit the trial code
@@ -902,7 +901,12 @@ asks the detector for a decision on the mean square of v(outp,outn) over the
 last 10 ns of the window against that of a 7.9 GHz tone at 28.95 dB of gain
 from the calibration source's EMF. An error of the threshold in dB moves the
 trimmed gain by the same amount, and the benches model the detector and its
-threshold as exact.
+threshold as exact. The LNA's own output noise also enters each 10 ns
+reading, and no transient bench carries it. With a burst of 400 uV EMF it
+scatters the decisions enough that the trimmed spread fails the
+specification's 2 dB (an estimate from .noise of the whole LNA and the
+search's RTL fed with readings that carry that noise, not a bench of the
+project).
 
 .. figure:: search_timing.png
 

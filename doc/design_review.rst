@@ -274,6 +274,12 @@ The findings of the review of the trim search logic are listed below.
      - The benches' dac_bridges switch between 0 V and vdd in 100 ps, and
        rst_n is low from t = 0, so the operating point has code 6.
      - Rows function at ff_cold and search_agreement.
+   * - SR-6
+     - Datasheet: at 400 uV EMF, output noise scatters the search's
+       readings past the 2 dB spread; section 6 gave stale settling.
+     - serious
+     - Name a burst of at least 1 mV EMF; give settling once.
+     - Datasheet, sections 6 and 7.2.
 
 =====================================
 3 Review of the margin on the macro

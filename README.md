@@ -23,7 +23,7 @@ The 100 ohm port feeds a second-order 0.5 dB Chebyshev ladder whose resonators a
  +-------------------------------+
 ```
 
-The trim search is a synthesised block placed beside the macro. It trims the LNA on the chip in the receiver's own duty cycle, one bit for each calibration burst, and takes the pulse detector's decision against a threshold at 28.95 dB as its comparator (datasheet, section 7.2).
+The trim search is a synthesised block placed beside the macro. It trims the LNA on the chip in the receiver's own duty cycle, one bit for each calibration burst (7.9 GHz, at least 1 mV EMF), and takes the pulse detector's decision against a threshold at 28.95 dB as its comparator (datasheet, section 7.2).
 
 The top cell lna is the macro lna_core with the coils. The macro holds the cells below, and every whole-LNA row simulates its extraction (capacitance only). The four drawn cells also have their own configurations, and the passive groups and the blocks with their coils (lna_match, lna_load1, lna_load2) stay schematic subcircuits, which name the blocks of the diagram. The model's block benches use lna_load1 and lna_load2, and place the ladder and its coils apart, so that the macro's extracted wiring reaches every RF net.
 
